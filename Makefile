@@ -1,0 +1,71 @@
+# quoin-pulse build and simulation targets
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CONFIG := signoff/quoin_pulse.toml
+PYTHON := build/venv/bin/python
+CELLS := qp_pg qp_ps qp_lobuf qp_mixer qp_da
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CORNERS := typ slow fast
+JOBS ?= $(shell nproc)
+
+.PHONY: all netlist rtl venv test typ corners mc plots layout model psd flow clean
+
+all: netlist rtl venv
+
+# xschem leaves to SPICE
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
+	@test -s $@
+
+# logic for d_cosim
+rtl: build/rtl/qp_logic.vvp
+
+build/rtl/qp_logic.vvp: rtl/qp_logic_cosim.sv rtl/qp_logic.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+venv: build/venv/.done
+
+build/venv/.done: python/requirements.txt
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install --quiet -r python/requirements.txt
+	touch $@
+
+# the project's test command
+test: all
+	cd python && ../$(PYTHON) -m pytest -q tests
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "== signoff run $$config"; \
+	    signoff run -j $(JOBS) $$config || exit 1; \
+	done
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+
+typ: all
+	signoff sim $(CONFIG) tx_prbs --corner typ
+
+corners: all
+	@for corner in $(CORNERS); do signoff sim $(CONFIG) tx_prbs --corner $$corner || exit 1; done
+
+mc: all
+	signoff sim $(CONFIG) tx_sym --corner typ --samples 10
+
+# the datasheet plot, from the typical tx_prbs run of the last make test
+plots:
+	@test -s build/signoff/quoin_pulse/spec/tx_prbs/typ/tx_prbs.dat || { echo "make plots: run make test first"; exit 1; }
+	cd python && ../$(PYTHON) -m quoin_pulse.plots ../build/signoff/quoin_pulse/spec/tx_prbs/typ ../doc/plots/pulses_typ.png
+
+layout model psd flow:
+	@echo "make $@: not built yet; it is listed in signoff/pending"
+	@exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+qp_lobuf self-bias loop gain and phase margin
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=1.2
+
+vdd vdd 0 {vdd}
+
+* LO sources at their quiescent point, 0 dBm each side when running
+vlop lops 0 dc 0 sin(0 0.632 4g)
+rlop lops lopc 50
+clop lopc lop 2p
+vlon lons 0 dc 0 sin(0 0.632 4g 0 0 180)
+rlon lons lonc 50
+clon lonc lon 2p
+
+* real source and load: qp_ps ahead, the mixer gates behind
+xps vdd 0 vdd lop lon out1 out2 qp_ps
+xdut vdd 0 out1 loa qp_lobuf
+xbb vdd 0 out2 lob qp_lobuf
+xmx vdd 0 loa lob 0 0 rfp rfn qp_mixer
+
+.include da_load.spice
+
+* Test currents into the first stage's input and output. Nothing is cut, so the
+* operating point is the real one. The two runs give the 2x2 admittance of the
+* loop at G and X1. Its non-reciprocal part is the first inverter's transadmittance,
+* and the loop gain is that times the passive transfer impedance from X1 back to G
+* (the return ratio of the first stage).
+iin 0 xdut.g dc 0 ac 1
+iout 0 xdut.x1 dc 0 ac 0
+
+.control
+set num_threads=1
+ac dec 40 100k 20g
+alter iin ac=0
+alter iout ac=1
+ac dec 40 100k 20g
+
+let z11 = ac1.v(xdut.g)
+let z21 = ac1.v(xdut.x1)
+let z12 = ac2.v(xdut.g)
+let z22 = ac2.v(xdut.x1)
+let det = z11*z22 - z12*z21
+let y11 = z22/det
+let y12 = -z12/det
+let y21 = -z21/det
+let y22 = z11/det
+let gm = y21 - y12
+let loop = gm*(-y12)/(y11*y22 - y12*y12)
+let mag = abs(loop)
+let phase = 180/pi*cph(loop)
+
+let ugf = -1
+let phu = 1000
+meas ac ugf when mag=1 fall=1
+meas ac phu find phase when mag=1 fall=1
+let dcgain = 20*log10(mag[0])
+let out_pm = 180 + phu
+let out_ugf = 1e-6*ugf
+if (ugf > 0) & (phu < 999) & (mag[0] > 1)
+  echo "pm_deg = $&out_pm"
+  echo "ugf_mhz = $&out_ugf"
+  echo "loop_gain_db = $&dcgain"
+else
+  echo "lobuf_loop: no unity-gain crossing, no figures printed"
+end
+.endc
+.end

@@ -1,0 +1,56 @@
+quoin-pulse tx_sym: a 16-bit DATA pattern with every transition, for symbol symmetry
+.include ../spice/qp_tx.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+
+.param vdd=1.2
+.param tper=2.5n
+.param tedge=62.5p
+.param tlead=60n
+.param tstop={tlead+17*tper}
+.param vctrl=0.3
+.param trst={4.5*tper}
+.param tlo=0
+.param d0=1 d1=1 d2=0 d3=0 d4=1 d5=0 d6=1 d7=1 d8=1 d9=0 d10=0 d11=0 d12=1 d13=0 d14=1 d15=0
+
+vdd vdd 0 {vdd}
+.include tx_common.spice
+
+* DATA moves at falling clock edges; MODE stays low
+vdat dats 0 pwl(0 0
++ {tlead-0.5*tper} 0 {tlead-0.5*tper+tedge} {d0*vdd}
++ {tlead+0.5*tper} {d0*vdd} {tlead+0.5*tper+tedge} {d1*vdd}
++ {tlead+1.5*tper} {d1*vdd} {tlead+1.5*tper+tedge} {d2*vdd}
++ {tlead+2.5*tper} {d2*vdd} {tlead+2.5*tper+tedge} {d3*vdd}
++ {tlead+3.5*tper} {d3*vdd} {tlead+3.5*tper+tedge} {d4*vdd}
++ {tlead+4.5*tper} {d4*vdd} {tlead+4.5*tper+tedge} {d5*vdd}
++ {tlead+5.5*tper} {d5*vdd} {tlead+5.5*tper+tedge} {d6*vdd}
++ {tlead+6.5*tper} {d6*vdd} {tlead+6.5*tper+tedge} {d7*vdd}
++ {tlead+7.5*tper} {d7*vdd} {tlead+7.5*tper+tedge} {d8*vdd}
++ {tlead+8.5*tper} {d8*vdd} {tlead+8.5*tper+tedge} {d9*vdd}
++ {tlead+9.5*tper} {d9*vdd} {tlead+9.5*tper+tedge} {d10*vdd}
++ {tlead+10.5*tper} {d10*vdd} {tlead+10.5*tper+tedge} {d11*vdd}
++ {tlead+11.5*tper} {d11*vdd} {tlead+11.5*tper+tedge} {d12*vdd}
++ {tlead+12.5*tper} {d12*vdd} {tlead+12.5*tper+tedge} {d13*vdd}
++ {tlead+13.5*tper} {d13*vdd} {tlead+13.5*tper+tedge} {d14*vdd}
++ {tlead+14.5*tper} {d14*vdd} {tlead+14.5*tper+tedge} {d15*vdd}
++ {tlead+15.5*tper} {d15*vdd} {tlead+15.5*tper+tedge} 0)
+vmod mods 0 0
+
+.option method=gear reltol=1e-4
+.tran 1p {tstop} 0 5p
+.save v(clk) v(rst_n) v(data) v(mode) v(op) v(on) v(lop) v(lon) v(xtx.pulse) v(xtx.out1) v(xtx.out2)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+let rst = v(rst_n)
+let out = v(op) - v(on)
+let pulse = v(xtx.pulse)
+let out1 = v(xtx.out1)
+let out2 = v(xtx.out2)
+wrdata tx_sym.dat clk rst data mode out pulse out1 out2 lop lon
+.endc
+.end

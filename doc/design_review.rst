@@ -1,0 +1,289 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+specification and working concrete cases through it by hand. A second review of
+the plan followed (cases S1 to S4). Each fault below has its failing case, how
+bad it is, the fix, and the test or run that covers it. Where that test is not
+built yet, the fault is on the pending list in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A NOR with an inverter output gives a rectangle with 50 to 100 ps
+       edges. Its -10 dB bandwidth is 1.48/W, which is 0.98 GHz for a 1.5 ns
+       pulse at slow.
+     - high
+     - The qp_pg output stage limits its current, so the IF edges take
+       0.4 to 0.5 ns and the pulse is quasi-Gaussian.
+     - ``pg_timing`` prints rise_ns and fall_ns at every corner. The
+       spectrum run (psd) is not built yet.
+   * - R2
+     - Mixer gates biased at V_T with a coupling ratio of 0.85 top out at
+       V_T + 0.46 V at 1.08 V, so the switches clip a 0.5 V IF at slow.
+     - high
+     - A diode-connected replica biases the gates 0.15 to 0.2 V above
+       threshold, the coupling capacitor is at least ten times the gate node,
+       and the IF peak is sized to pass at slow.
+     - ``mixer_pass`` at slow with the driver's real input, and output_vpp
+       at slow.
+   * - R3
+     - With IFN at ground both RF nodes carry half the IF pulse in common
+       mode. A pair without a tail shifts its bias with the data history.
+     - medium
+     - qp_da has a tail current source, so the common mode moves only the
+       tail node.
+     - ``tx_prbs`` prints first_mv and last_mv. The model agreement row is
+       not built yet.
+   * - R4
+     - The NOR pulse is min(delta, T - delta), so a delta of 1.65 ns at
+       400 MHz gives 0.85 ns.
+     - high
+     - delta stays within 0.75 to 1.1 ns at every crossing, and the shaped
+       edges give the rest of the width.
+     - Rows pg_delta, pg_delta_fast_low and pg_delta_slow_high on
+       ``pg_timing``, and envelope_width at every corner.
+   * - R5
+     - A residual LO at 14% of the peak keeps the envelope from ever
+       reaching its 10% points.
+     - medium
+     - The gap is taken from qp_pg's PULSE, 0.1 ns inside its 10% points,
+       and the width code stops with a message above a 5% floor.
+     - Measurement test with a 14% carrier floor, and residual_lo at every
+       corner.
+   * - R6
+     - Bias nodes that carry the LO never stay within 2% of a final value.
+     - medium
+     - Each node is judged by its mean over each clock period, within 24 mV
+       of its final mean, and a second run brings the LO in at 150 ns.
+     - ``startup`` at every corner, both runs.
+   * - R7
+     - A 12 kohm LO pin bias behind 10 pF settles in 470 ns.
+     - medium
+     - The pin bias is at most 5 kohm Thevenin behind 2 pF.
+     - ``startup`` lists both LO pins among its nodes.
+   * - R8
+     - At 500 MHz the flip has about 0.05 ns before the next pulse.
+     - low
+     - The pulse starts about 0.45 ns after the flip and the IF width is
+       held to 1.2 to 1.7 ns.
+     - ``tx_prbs`` prints flip_margin_ns at every corner at 400 MHz and at
+       500 MHz at typical. Row flip_margin holds 0.3 ns at 400 MHz.
+   * - R9
+     - Swapping LOP and LON, or inverting DRT, turns every pulse over and
+       no relative check sees it.
+     - medium
+     - A '1' connects LOP to OUT1, and errors also counts pulses whose
+       phase selector output disagrees with the LO pins.
+     - Measurement test of an inverted train (127 errors), the eight known
+       DATA bits in ``tx_prbs`` and row data_function.
+   * - R10
+     - A resistor-referenced tail falls to about 65% at slow, taking the
+       output down to about 300 mV.
+     - medium
+     - The tail comes from a reference that holds its current within 20%,
+       with a start-up device.
+     - Row da_tail on ``da_tail`` at every corner, ``da_ramp`` and
+       ``startup``.
+
+Second review of the plan
+-------------------------
+
+These cases came from a second reading of the plan against the specification,
+before the first cut had been simulated. Each was checked on the first cut with
+the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The plan's terms for delta (current +-30% from process and
+       temperature, transition time +-10% from supply) cancel at the locked
+       corners but add at ff, 85 C, 1.08 V (0.62 ns) and at ss, -20 C,
+       1.32 V (1.29 ns, past the half period).
+     - high
+     - A starving current proportional to VDD over-corrected in simulation,
+       so qp_pg takes a current that does not depend on the supply,
+       (VGS - VCTRL)/R with part of I0 added. delta is 0.80 ns and 0.96 ns
+       at the two crossings.
+     - Rows pg_delta_fast_low and pg_delta_slow_high on ``pg_timing``.
+   * - S2
+     - A self-biased reference stuck at zero current passes settle_ns,
+       since each node is compared with its own final mean, and a 20 ns
+       ramp can kick the reference on where a slow real supply does not.
+     - high
+     - Each start-up run must end with pulses of at least 300 mV and the
+       right polarity, and the driver reference is ramped over 10 us
+       against a normal start.
+     - Rows startup_pulses, startup_polarity and reference_ramp. The
+       planted fault startup_gate_label disables the start-up device and
+       fails reference_ramp at slow.
+   * - S3
+     - The bridge delays of the logic in the transistor benches do not
+       follow the corner, while a routed register, clock tree and buffers
+       do, so a late real flip can land inside the pulse with tx_prbs
+       still clean.
+     - medium
+     - flip_margin_ns must be at least 0.3 ns at every corner. The SDC
+       bound on clock-to-drt delay and corner bridge delays from the
+       routed timing need the flow.
+     - Row flip_margin. The flow part is not built yet (pending
+       drt_timing).
+   * - S4
+     - Only the leaves would be checked for DRC and LVS, so a missing or
+       shorted connection, or an unmatched coupling, between blocks in the
+       drawn core would pass every row.
+     - high
+     - The whole core needs its own analog configuration with DRC, LVS
+       and an extraction that holds the wiring between blocks, used by the
+       transmitter benches.
+     - Not built yet (pending core_extraction).
+
+Found while integrating
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The output envelope lags PULSE by about 70 ps through the mixer,
+       driver and tank. With an ideal trapezoidal IF and a sharp bottom the
+       envelope is still 7.6% of its peak 0.1 ns after PULSE's 10% fall, so
+       a gap taken straight from PULSE rests on the pulse tail and the 5%
+       floor check fires on a clean transmitter.
+     - medium
+     - The gap is moved by the lag from PULSE to the envelope, measured at
+       the 50% points of every frame, where a residual floor hardly moves
+       them. tx_prbs prints the lag as lag_ns.
+     - Measurement test test_gap_follows_the_output_lag, which also keeps
+       the 14% floor failing.
+   * - R12
+     - Every phase flip makes one clock period of LOA or LOB carry half an
+       LO cycle more or less, which moves the per-period mean of the
+       AC-coupled LO nodes by about 60 mV for a few nanoseconds. Under PRBS
+       data the mixer gates never stay within 24 mV of their final mean.
+     - medium
+     - The start-up runs hold DATA at '1' with MODE low, so only the flip
+       at the end of reset moves the LO nodes.
+     - ``startup``, both runs.
+   * - R13
+     - The mixer's switched RF nodes load IFP like about 1 kohm, not the
+       1.5 kohm estimated for the first qp_pg, so the IF peak was 263 mV and
+       the output 240 mV peak-to-peak.
+     - high
+     - pg_timing now loads qp_pg with the real LO path, mixer and driver,
+       and the output stage was sized against it (about 0.55 mA source and a
+       current-limited sink with a late clamp).
+     - ``pg_timing`` prints out_vpp_mv; output_vpp in ``tx_prbs``.
+   * - R14
+     - A phase flip kicks the two LO pin biases apart, and the LO buffer's
+       self-bias (8 ns) carried the step into the next pulse. At slow the
+       pulse after a flip was up to 24% smaller, and output_vpp read
+       289 mV.
+     - high
+     - The buffer's feedback resistor is 5.2 kohm, for a 1.4 ns time
+       constant. The least pulse of a short slow run rose from 301 mV to
+       366 mV.
+     - output_vpp at slow in ``tx_prbs``, where the PRBS gives every
+       history of flips.
+
+Review of the first cut
+-----------------------
+
+The first cut changed the plan inside two blocks: the driver's cascode gate is
+bootstrapped from the tail node, and qp_pg's starving current is
+(VGS - VCTRL)/R by current subtraction instead of one degenerated nFET. Both
+changes were reviewed the same way, by a reviewer who had no part in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The bootstrap gave the driver -1 to -2 mS of common-mode output
+       conductance per side at the 4.2 to 4.6 GHz common-mode resonance,
+       against about +2 mS of coil loss. A common-mode kick rang for up to
+       18 ns at ff and -20 C, and 200 fF more on the tail node made it
+       oscillate at 4.5 GHz.
+     - high
+     - CBOOT reaches the cascode gate through RSB (about 320 ohm). The net
+       damping is now 3.2 to 3.9 mS and the decay 0.5 to 0.6 ns, also with
+       300 fF more on the tail node (scratch runs).
+     - Rows driver_cm_damping, driver_cm_decay and driver_cm_decay_cold on
+       ``da_cm``.
+   * - D2
+     - The tail fell to 6.0 mA (75%) at ff, 85 C, 1.32 V with wcs
+       resistors, with 97% steering, since Vgs/R pairs a low Vgs with a
+       high R.
+     - low
+     - The nominal tail was raised to 8.56 mA, so the weakest crossing gives
+       6.58 mA. Steering still exceeds 90% at some crossings (97.7% at ff,
+       -20 C, wcs).
+     - Row tail_current at the locked corners. The crossings were run by
+       hand once; the steering at them stays open (pending
+       da_crossings).
+   * - D3
+     - At ss, -20 C, 1.08 V, MPG had 99 mV of Vsd against a 187 mV Vdsat,
+       the pair 23 mV and the tail 30 mV above saturation, and at ss, 85 C,
+       1.08 V with bcs the tail sat 54 mV in triode and the reference loop
+       gain fell to 2.2 dB.
+     - low
+     - MNG was widened, the reference current halved, the mirror and tail
+       made wider and RX smaller. The loop gain is now 27 to 34 dB. MPG is
+       still 5 to 58 mV short of saturation at 1.08 V on ss, and the tail
+       7 mV into triode at ss, 85 C, 1.08 V with bcs.
+     - Hand runs at 34 corner sets; the remainder is pending
+       (da_crossings).
+   * - P1
+     - delta leaves 0.75 to 1.1 ns where process and rppd corners add:
+       1.159 ns at ff, 85 C, 1.32 V, wcs, 1.12 ns at fs, -20 C, 1.08 V,
+       wcs and 0.703 ns at sf, -20 C, 1.32 V, bcs. The starving current
+       moves -24% to +31% over these crossings.
+     - high
+     - Not fixed. The second cut of qp_pg still gives 1.15 ns, 1.14 ns and
+       0.745 ns there (PULSE 10%-10% width 0.98 ns at the last), from hand
+       runs of pg_timing. The current needs to follow one of the two terms
+       only.
+     - Open (pending pg_crossings).
+   * - P2
+     - The current subtraction multiplies mismatch by about three. In 200
+       samples the starving current had a 6.1% sigma, and 2 of 12 samples
+       of pg_timing at slow gave delta above 1.1 ns.
+     - medium
+     - Not fixed. The second cut kept the subtraction and has not been run
+       under mismatch.
+     - Open (pending pg_mismatch).
+   * - P3
+     - VCTRL sinks about 14 uA and a higher VCTRL lengthens delta, which the
+       interface did not say.
+     - low
+     - The pin table in the README gives the sink current, the source
+       resistance that it allows and the direction.
+     - Documentation.

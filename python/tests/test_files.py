@@ -1,0 +1,75 @@
+import numpy as np
+import pytest
+
+from quoin_pulse.__main__ import main
+from quoin_pulse.waves import MeasurementError, read_wrdata
+
+from synthetic import train, write_wrdata
+
+DATA = [1, 0, 1, 1, 0, 0, 1, 0]
+
+
+def record(path, **options):
+    time, waves, _, _ = train(**options)
+    waves["rst"] = waves.pop("rst_n")
+    write_wrdata(path, time, waves)
+
+
+def figures(capsys, *argv):
+    code = main(list(argv))
+    printed = capsys.readouterr().out
+    values = {}
+    for line in printed.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values.setdefault(name, []).append(float(value))
+    return code, printed, values
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    code, printed, _ = figures(capsys, "tx_sym", "--dir", str(tmp_path))
+    assert code == 1 and "no such waveform file" in printed
+
+
+def test_garbled_rows_fail(tmp_path):
+    path = tmp_path / "w.dat"
+    path.write_text(" time v(a)\n 0.0 1.0\n 1e-12 x.5\n 2e-12 1.0\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        read_wrdata(path, ["v(a)"])
+    path.write_text(" time v(a)\n 0.0 1.0\n 1e-12\n 2e-12 1.0\n")
+    with pytest.raises(MeasurementError, match="values where the header has"):
+        read_wrdata(path, ["v(a)"])
+    path.write_text(" time v(b)\n 0.0 1.0\n 1e-12 1.0\n 2e-12 1.0\n")
+    with pytest.raises(MeasurementError, match="no column v\\(a\\)"):
+        read_wrdata(path, ["v(a)"])
+    path.write_text("")
+    with pytest.raises(MeasurementError, match="no waveform rows"):
+        read_wrdata(path, ["v(a)"])
+
+
+def test_tx_prbs_figures(tmp_path, capsys):
+    data, modes = DATA + [0] * 128, [0] * 8 + [1] * 128
+    record(tmp_path / "tx_prbs.dat", data=data, modes=modes, supply_ma=9.0)
+    code, printed, values = figures(capsys, "tx_prbs", "--dir", str(tmp_path), "--lead-ns", "4.9")
+    assert code == 0, printed
+    assert values["errors"] == [0] and values["data_errors"] == [0]
+    assert len(values["width_ns"]) == 135
+    assert np.allclose(values["width_ns"], 1.4, rtol=0.01)
+    assert values["power_mw"][0] == pytest.approx(10.8, rel=1e-3)
+    assert 380 < values["vpp_min_mv"][0] <= 400
+    assert np.allclose(values["flip_margin_ns"], 0.375, atol=0.02)
+
+
+def test_tx_prbs_counts_an_inverted_train(tmp_path, capsys):
+    data, modes = DATA + [0] * 128, [0] * 8 + [1] * 128
+    record(tmp_path / "tx_prbs.dat", data=data, modes=modes, invert=True)
+    code, printed, values = figures(capsys, "tx_prbs", "--dir", str(tmp_path), "--lead-ns", "4.9")
+    assert code == 0, printed
+    assert values["errors"] == [127] and values["data_errors"] == [8]
+
+
+def test_tx_prbs_needs_a_whole_period(tmp_path, capsys):
+    data, modes = DATA + [0] * 60, [0] * 8 + [1] * 60
+    record(tmp_path / "tx_prbs.dat", data=data, modes=modes)
+    code, printed, _ = figures(capsys, "tx_prbs", "--dir", str(tmp_path), "--lead-ns", "4.9")
+    assert code == 1 and "whole period" in printed

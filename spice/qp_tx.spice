@@ -1,0 +1,50 @@
+* quoin-pulse transmitter top level
+
+.subckt qp_tx VDD VSS CLK RST_N DATA MODE LOP LON VCTRL OUTP OUTN
+
+* logic inputs through kit buffers
+xbclk clk_b CLK VDD VSS sg13g2_buf_1
+xbrst rst_b RST_N VDD VSS sg13g2_buf_1
+xbdat data_b DATA VDD VSS sg13g2_buf_1
+xbmod mode_b MODE VDD VSS sg13g2_buf_1
+
+* qp_logic in Icarus; every bridge delay is set here, since XSPICE defaults to 1 ns
+aread [clk_b rst_b data_b mode_b] [clk_d rst_d data_d mode_d] qp_read
+alogic [clk_d rst_d data_d mode_d] [drt_d] qp_logic_core
+awrite [drt_d] [drt_l] qp_write
+.model qp_read adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+* 150 ps stands for a kit flip-flop's clock to output at typical; it does not follow the corner
+.model qp_logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/qp_logic.vvp"] delay=150p
+.model qp_write dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=60p t_fall=60p
+
+* logic output to the phase selector
+xbdrt drt drt_l VDD VSS sg13g2_buf_2
+
+* blocks
+xpg VDD VSS CLK VCTRL pulse qp_pg
+xps VDD VSS drt LOP LON out1 out2 qp_ps
+xlba VDD VSS out1 loa qp_lobuf
+xlbb VDD VSS out2 lob qp_lobuf
+xmix VDD VSS loa lob pulse VSS rfp rfn qp_mixer
+xda VDD VSS rfp rfn OUTP OUTN qp_da
+
+* tank inductors, 1.5 nH with 3.77 ohm (unloaded Q of 10 at 4 GHz)
+ltankp VDD tankp 1.5n
+rtankp tankp OUTP 3.77
+ltankn VDD tankn 1.5n
+rtankn tankn OUTN 3.77
+
+* estimated wire loads between blocks
+xwclk CLK VSS cparasitic c=6f
+xwdrt drt VSS cparasitic c=5f
+xwout1 out1 VSS cparasitic c=4f
+xwout2 out2 VSS cparasitic c=4f
+xwloa loa VSS cparasitic c=8f
+xwlob lob VSS cparasitic c=8f
+xwpulse pulse VSS cparasitic c=8f
+xwrfp rfp VSS cparasitic c=6f
+xwrfn rfn VSS cparasitic c=6f
+xwoutp OUTP VSS cparasitic c=15f
+xwoutn OUTN VSS cparasitic c=15f
+
+.ends qp_tx

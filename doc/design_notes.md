@@ -1,0 +1,63 @@
+# Design notes
+
+Each design failure met so far, with its cause and its fix. Figures name the bench and corner that gave them. Runs by hand at crossings used the kit's corner sections directly in scratch decks.
+
+## qp_pg, first cut
+
+1. A starving current proportional to VDD over-corrected. The starved part of each stage's delay grows with VDD while the threshold-crossing part shrinks, so at constant current delta moved less than 7% from 1.08 to 1.32 V at each process corner. A threshold-cancelled current proportional to VDD gave 1.01 ns at ss and 1.08 V and 0.785 ns at ss and 1.32 V. The starving current was made independent of the supply instead.
+2. At equal current ss was 10 to 15% slower than ff, and an rppd reference added its own 10% in the same direction. The current became (VGS_MX - VCTRL)/R3, which moved the worst cases from about 0.81 and 1.14 ns to 0.80 and 1.06 ns.
+3. Inverters starved on both edges did not reset within the clock's low half. Only the pulse edge is starved now.
+4. At 1.08 V the reference device M1 went into triode (VBP at 0.38 V), and a follower-type VGS/R reference needs more than 1.08 V at ss and -20 C. VCTRL was set to 0.3 V with wide diodes and the current-subtraction scheme.
+5. A 24 um single-finger pMOS carried about the current of an 8 um one in simulation. It was split into 8 um fingers.
+6. A 216u/0.5u output mirror device coupled the switch node's step into its gate and the peak fell to 0.14 V. The mirror is now 28u/0.2u with a replica of the switch drop and a decoupled gate.
+7. A 0.2 uA always-on start-up trickle left the reference off after 60 ns at ss. The start-up is switched now.
+8. A resistor-divider output gave 294 to 440 mV, out of range at ss, and was replaced by a current-mirror output.
+9. The fourth pulse was 1 to 2.5% off the periodic level while the output bias recovered, so pg_timing measures after the sixteenth clock edge.
+10. ngspice stopped with "timestep too small" at ff, 85 C and 1.08 V with a 5 ps maximum step. A 10 ps maximum step ran clean at all sixteen hand cases.
+
+## qp_pg, second cut against the real mixer and driver
+
+The first cut met its targets into an estimated load of 80 fF and 1.5 kohm. In tx_prbs at typ with the real mixer and driver on PULSE, the IF peak was 263 mV and the output 240 mV peak-to-peak, under the 300 mV limit, because the switched RF nodes load IFP like about 1 kohm. PULSE also decayed slowly after its 10% fall (RC through the resistive pull-down), so the output envelope 0.2 ns after that point was still 6% of its peak, and the phase flip came only 0.27 ns before the pulse. The bench now carries the real load, and the following failures were met on the way.
+
+1. The mixer's charge sharing leaves an 8 GHz sawtooth of about 40 mV on PULSE, which gave false 90% crossings. pg_timing now takes the edge figures from PULSE averaged over one LO period.
+2. The resistive pull-down decayed with the load's RC. PULSE is now pulled down by a switched, current-limited mirror sink followed by a late clamp.
+3. A sink turned on right at the pulse end gave a 0.25 ns fall against a 0.45 ns rise. The sink turns on after a delay taken on a falling starved ramp.
+4. Source and sink fought at the pulse start and the rise slowed to 0.57 ns. The sink gate is now fed from NORB, so it collapses as the source turns on.
+5. After the source switch opened, its node discharged through the output device in subthreshold. MPSD now empties it, and the decoupling of PD was made four times larger against the kick that this causes.
+6. The first front delay did not complete its swing within half a period, so it depended on the previous cycle. It is now four light stages that finish their swing.
+7. The start moved 0.47 to 0.56 ns from fast to slow, from slow ramps crossing the thresholds of narrow switches. Every starved stage has wide switches now, and the spread is 0.23 ns.
+8. delta ran from 0.74 to 1.07 ns over the crossings because the starving current leaned on the threshold. I0/3 is now fed straight into VBN, and the spread ratio fell from 1.44 to 1.32.
+9. With a long delta, A fell before the delayed sink signal arrived and turned the sink on early. B1 now has a strong pull-up, so A stays high for about 1.4 ns.
+10. The sink came about 40% later at slow. Its delay moved onto a falling ramp, with a wider reset and a stronger clamp path.
+11. The bias nodes PD and VBP settle in 20 to 40 ns, so readings at 5 ns were wrong. The bench measures at 40 ns.
+
+## qp_da
+
+1. A split tail with 40 ohm of source degeneration steered only 58% of the tail and gave 248 mV at the port (da_tail, typ). At the pulse peak the conducting device sat near 1.26 V on its gate with its drain around 0.5 V, deep in triode, and the resistor cut the gain further. The degeneration was removed and the cascode widened.
+2. With the cascode gate tied to VDD the first pulse of a burst after a pause was 346 mV and the last 387 mV at slow (da_tail), a 1 dB history. The half-pulse common mode lifts the tail node by about 0.13 V while the cascode source stays put, so the pair's Vds follows the burst's baseline. The cascode gate is now bootstrapped from the tail node through CBOOT with RCG to VDD, and first and last agree within 0.15 dB at slow.
+3. The tail current rose 35 to 45% during each pulse. The tail node sat at 0.12 to 0.15 V, near the tail device's knee. The tail device is now 1 um long at 10 uA/um, with the tail node at 0.23 to 0.31 V. Its drain-to-gate capacitance still lifts the tail gate by 8 to 18 mV in each pulse, so the tail rises about 16% during a pulse, the same for every pulse.
+4. The reference loop oscillated (phase margin -5 degrees at typ, -13 degrees at ss and ff cold) with 0.6 pF on node B. Above node A's pole the positive path through MPS dominates, and the pole at E sat near the crossover. MNG is now 3u/1u, the pMOS mirror 24u/0.3u, and CCOMP 2.4 pF, for at least 70 degrees over 11 corner sets (loop broken in a flat scratch copy of the reference).
+5. The tail fell about 5% when the pMOS mirror was shortened to 0.3 um, from channel-length modulation. RREF was set again.
+6. A floating port in the S11 deck made the operating point singular, and ngspice fell back to a transient operating point that left the reference half settled. The benches now give the port a 1 Mohm DC path.
+7. With the start-up device disconnected, the reference stays at zero current on a 10 us ramp at slow, although it starts from leakage at typ and fast. Only the slow ramp (da_ramp) shows that the start-up device is needed.
+
+## qp_da, second cut after review
+
+An independent review of the first cut found that the bootstrap of the cascode gate gave the driver a negative common-mode output conductance (-1 to -2 mS per side at the 4.2 to 4.6 GHz common-mode resonance, against about +2 mS of coil loss), so a common-mode kick rang for up to 18 ns at ff and -20 C, and 200 fF more on the tail node made it oscillate. It also found the pMOS mirror out of saturation at 1.08 V and the tail under 6.4 mA at passives-against-transistors crossings.
+
+1. The bootstrap made CG follow S at 4.4 GHz. CBOOT now reaches CG through RSB (about 320 ohm), and da_cm shows 3.2 to 3.9 mS of net damping and a 0.52 to 0.59 ns decay at typ, slow, fast and fast at -20 C. A capacitor from CG to VSS damped less and cost more swing.
+2. RSB alone cost 8 to 12 mV of swing. A 2400u tail lets the tail node sit lower, and the tail now runs at 8.56 mA at typ, which won the swing back (da_tail: 448, 423 and 421 mV at typ, slow and fast).
+3. MNG at 12u and 130 uA pushed the reference loop's crossover to 200 MHz with 49 degrees of phase margin at ff cold. The reference current was halved and MNG made 6u.
+4. With the halved current and a 4.5 pF CCOMP the bias took 100 to 131 ns to settle after the ramp, since B slewed through CCOMP on about 40 uA while the start-up kick held A just under its final value. RZ now puts a zero near 110 MHz so CCOMP could return to 2.4 pF, MNDET is weak, and MPT and MPG run at twice the current.
+5. The tail spread over the crossings could not be narrowed, because rppd's 10% and about 11% of MNS's Vgs add whatever MNS's size or density. The nominal tail was raised instead, so the weakest crossing (ff, 85 C, 1.32 V, wcs) gives 6.58 mA.
+
+## qp_ps, qp_lobuf and qp_mixer
+
+1. ngspice stopped with "timestep too small" at the top corner of a trapezoidal IF pulse in mixer_pass at slow and fast, under gear integration. Trapezoidal integration and a 30 ps shift of the corner both ran, so the cause is numerical. The bench's IF pulse is now built from tanh edges, which have no breakpoints.
+2. The first estimate of the driver input in mixer_pass (0.5 pF in series with 50 fF) left a floating node and a singular operating point. The estimate now has 20 kohm to ground, which stands for the driver's gate bias resistor.
+3. The first LO buffer (1u/2u, 1.5u/3u, 3u/6u) was too slow at slow. LOA swung only 0.34 to 1.0 V, the trip offsets were amplified, and ps_skew read 11 ps with duty cycles of 54% and 48%. The stages are now larger with a fanout of one and two.
+4. With the always-on gate fed straight from the kit buffer, S rose in 300 to 400 ps while SB fell in 100 ps, so both pFETs of a pair conducted together and pulled OUT1 to the LO peak. The self-bias was upset, and at slow LOA lost its swing for about 1.5 ns (flip 1.39 ns). qp_ps now has its own two-inverter input buffer, and S and SB cross within 10 to 20 ps at typ, slow and fast.
+5. LO gates of 3u/6u were too weak at mid-rail at ss and -20 C (about 52 kohm um), and the selected LO was distorted at its zero crossing. They are now 5u/7.5u. 8u/12u gave nothing more.
+6. The duty cycle at slow depended strongly on the first stage's p/n ratio (36% at 2, 54% at 1.5). The first stage now has 1.5 and the later stages 1.7, with faster stages.
+7. The two windows of ps_skew were unequal, because the D = 0 window had never followed a flip. Both windows now start 3 ns after a flip.
+8. In tx_prbs at slow the pulse right after a phase flip was up to 24% smaller than the others (301 mV against 378 mV in a short run, 289 mV least over the PRBS period), so output_vpp missed 300 mV there. Each flip connects an OUT node that holds one LO pin's instantaneous voltage to the other pin, which kicks both pin biases apart by tens of millivolts (9 ns to recover through 4.4 kohm and the 2 pF coupling). The LO buffer's self-bias followed that step with its 8 ns time constant, so LOA and LOB ran at duty cycles of 61% and 29% during the next pulse. RF is now 5.2 kohm, which makes that time constant 1.4 ns, and the same short run gives 366 to 387 mV. A lower pin bias resistance (1.3 kohm Thevenin) made it worse (340 mV least) and was not kept. The buffer loop's phase margin rose to 96 to 113 degrees, and the duty cycle at slow is 48%.
