@@ -52,7 +52,10 @@ def tx_prbs(folder, lead):
     figures += [("rise_lag_ns", 1e9 * train.lag[0]), ("fall_lag_ns", 1e9 * train.lag[1])]
     start = train.rises[prbs[0]]
     figures.append(("power_mw", 1e3 * pulses.power(time, waves["vdd"], waves["idd"], start, start + PRBS_PERIOD * train.period)))
-    figures += [("flip_margin_ns", 1e9 * margin) for index, margin in pulses.flip_margins(time, waves, train) if index in measured]
+    margins = [(trail, lead) for index, trail, lead in pulses.flip_margins(time, waves, train) if index in measured]
+    figures += [("flip_trail_ns", 1e9 * trail) for trail, _ in margins]
+    figures += [("flip_lead_ns", 1e9 * lead) for _, lead in margins]
+    figures += [("flip_margin_ns", 1e9 * min(trail, lead)) for trail, lead in margins]
     return figures
 
 

@@ -228,10 +228,11 @@ def correlation(train):
 
 
 def flip_margins(time, waves, train):
-    """Margin of each phase flip at the mixer gates to the IF pulses on either side.
+    """Margins of each phase flip at the mixer gates to the IF pulses on either side.
 
     The LO phase at the gates is demodulated against the LO pins over one LO period.
-    Returns (index of the pulse after the flip, margin in seconds) for every change of bit.
+    Returns (index of the pulse after the flip, time from the previous pulse's 10% fall
+    to the flip, time from the flip to the next pulse's 10% rise) for every change of bit.
     """
     reference = waves["lop"] - waves["lon"]
     reference = reference - reference.mean()
@@ -255,14 +256,14 @@ def flip_margins(time, waves, train):
         if train.bits[n] == train.bits[n - 1]:
             continue
         if not (np.isfinite(train.if_fall[n - 1]) and np.isfinite(train.if_rise[n])):
-            margins.append((n, -train.period / 2))
+            margins.append((n, -train.period / 2, -train.period / 2))
             continue
         window = (time >= centre[n - 1]) & (time <= centre[n])
         flips = crossings(time[window], state[window], 0.0, rising=bool(train.bits[n]))
         if not len(flips):
-            margins.append((n, -train.period / 2))
+            margins.append((n, -train.period / 2, -train.period / 2))
             continue
-        margins.append((n, min(flips[0] - train.if_fall[n - 1], train.if_rise[n] - flips[-1])))
+        margins.append((n, flips[0] - train.if_fall[n - 1], train.if_rise[n] - flips[-1]))
     return margins
 
 

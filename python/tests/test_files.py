@@ -57,6 +57,8 @@ def test_tx_prbs_figures(tmp_path, capsys):
     assert np.allclose(values["width_ns"], 1.4, rtol=0.01)
     assert values["power_mw"][0] == pytest.approx(10.8, rel=1e-3)
     assert 380 < values["vpp_min_mv"][0] <= 400
+    assert np.allclose(values["flip_lead_ns"], 0.375, atol=0.02)
+    assert np.allclose(values["flip_trail_ns"], 0.575, atol=0.02)
     assert np.allclose(values["flip_margin_ns"], 0.375, atol=0.02)
 
 

@@ -117,17 +117,15 @@ def test_correlation_of_skewed_zero():
         assert pulses.correlation(skewed) == pytest.approx(np.cos(2 * np.pi * 4e9 * 12.6e-12), abs=2e-3)
 
 
-def test_flip_margin_picks_the_nearer_pulse():
-    time, waves, bits, rises = train(data=DATA)
-    result = pulses.analyse(time, waves, rises[0] - 1e-10)
-    margins = [margin for _, margin in pulses.flip_margins(time, waves, result)]
-    # IF 10% points sit 0.775 ns either side of the 1.6 ns centre
-    assert np.allclose(margins, 0.825e-9 - 0.45e-9, atol=20e-12)
-    for flip, expected in ((0.7e-9, 0.125e-9), (0.1e-9, 0.1e-9 + 2.5e-9 - 2.375e-9)):
+def test_flip_margins_on_both_sides():
+    # IF 10% points sit 0.775 ns either side of the 1.6 ns centre, at 0.825 and 2.375 ns
+    for flip in (0.45e-9, 0.7e-9, 0.1e-9):
         time, waves, bits, rises = train(data=DATA, flip=flip)
         result = pulses.analyse(time, waves, rises[0] - 1e-10)
-        margins = [margin for _, margin in pulses.flip_margins(time, waves, result)]
-        assert np.allclose(margins, expected, atol=20e-12)
+        margins = np.array([(trail, lead) for _, trail, lead in pulses.flip_margins(time, waves, result)])
+        assert len(margins) == sum(a != b for a, b in zip(DATA, DATA[1:]))
+        assert np.allclose(margins[:, 0], flip + 2.5e-9 - 2.375e-9, atol=20e-12)
+        assert np.allclose(margins[:, 1], 0.825e-9 - flip, atol=20e-12)
 
 
 def test_power_of_known_current():
