@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := typ slow fast
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist rtl venv test typ corners mc plots layout model psd flow clean
+.PHONY: all netlist rtl venv test typ corners mc crossings plots layout model psd flow clean
 
 all: netlist rtl venv
 
@@ -57,6 +57,23 @@ corners: all
 
 mc: all
 	signoff sim $(CONFIG) tx_sym --corner typ --samples 10
+
+# block benches once at every crossing outside CI, then tx_sym at the worst three
+CROSSING_BENCHES := pg_timing ps_skew lobuf_loop mixer_pass da_tail da_ramp da_cm da_s11
+CROSSING_CORNERS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml | paste -sd,)
+
+crossings: all
+	@mkdir -p build/crossings/blocks build/crossings/transmitter
+	@# signoff sim exits 1 when a row misses, which is what this record is for, so its status is kept, not obeyed
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+	    --out build/crossings/blocks > build/crossings/blocks.out 2>&1; echo "signoff sim exit status $$?" >> build/crossings/blocks.out
+	cp build/crossings/blocks.out build/crossings/blocks/signoff.out
+	PYTHONPATH=python $(PYTHON) -m quoin_pulse.crossings worst build/crossings/blocks > build/crossings/worst
+	signoff sim benches/crossings.toml tx_sym --corner $$(cat build/crossings/worst) --samples 3 -j $(JOBS) \
+	    --out build/crossings/transmitter > build/crossings/transmitter.out 2>&1; echo "signoff sim exit status $$?" >> build/crossings/transmitter.out
+	cp build/crossings/transmitter.out build/crossings/transmitter/signoff.out
+	PYTHONPATH=python $(PYTHON) -m quoin_pulse.crossings report doc/crossings.md --blocks build/crossings/blocks \
+	    --transmitter build/crossings/transmitter --benches $(CROSSING_BENCHES)
 
 # the datasheet plot, from the typical tx_prbs run of the last make test
 plots:

@@ -39,6 +39,7 @@ vmod mods 0 0
 .option method=gear reltol=1e-4
 .tran 1p {tstop} 0 5p
 .save v(clk) v(rst_n) v(data) v(mode) v(op) v(on) v(lop) v(lon) v(xtx.pulse) v(xtx.out1) v(xtx.out2)
++ v(xtx.loa) v(xtx.lob)
 
 .control
 set num_threads=1
@@ -51,6 +52,8 @@ let out = v(op) - v(on)
 let pulse = v(xtx.pulse)
 let out1 = v(xtx.out1)
 let out2 = v(xtx.out2)
-wrdata tx_sym.dat clk rst data mode out pulse out1 out2 lop lon
+let loa = v(xtx.loa)
+let lob = v(xtx.lob)
+wrdata tx_sym.dat clk rst data mode out pulse out1 out2 lop lon loa lob
 .endc
 .end

@@ -26,8 +26,25 @@ def _train(path, extra=()):
     return grid, waves
 
 
+def _frame_figures(time, waves, train, frames):
+    """Amplitude, width, residual LO, common mode and flip margins of the given frames."""
+    figures = [("vpp_min_mv", 1e3 * train.pp[frames].min())]
+    figures += [("width_ns", 1e9 * width) for width in pulses.widths(train, frames)]
+    residual = train.residual_db[frames]
+    if np.any(np.isnan(residual)):
+        raise MeasurementError("a gap between IF pulses could not be found")
+    figures.append(("residual_lo_db", residual.min()))
+    if "cm" in waves:
+        figures.append(("cm_gap_mv", 1e3 * pulses.gap_swing(time, waves["cm"], train, frames)))
+    margins = [(trail, lead) for index, trail, lead in pulses.flip_margins(time, waves, train) if index in frames]
+    figures += [("flip_trail_ns", 1e9 * trail) for trail, _ in margins]
+    figures += [("flip_lead_ns", 1e9 * lead) for _, lead in margins]
+    figures += [("flip_margin_ns", 1e9 * min(trail, lead)) for trail, lead in margins]
+    return figures
+
+
 def tx_prbs(folder, lead):
-    time, waves = _train(folder / "tx_prbs.dat", ["loa", "lob", "vdd", "idd"])
+    time, waves = _train(folder / "tx_prbs.dat", ["cm", "loa", "lob", "vdd", "idd"])
     train = pulses.analyse(time, waves, lead)
     data = np.nonzero(~train.prbs)[0]
     prbs = np.nonzero(train.prbs)[0]
@@ -41,28 +58,23 @@ def tx_prbs(folder, lead):
 
     figures = [("errors", int(np.count_nonzero(failed[prbs]))),
                ("data_errors", int(np.count_nonzero(failed[data]))),
-               ("vpp_min_mv", 1e3 * train.pp[measured].min()),
                ("first_mv", 1e3 * train.pp[data[0]]),
                ("last_mv", 1e3 * train.pp[prbs[-1]])]
-    figures += [("width_ns", 1e9 * width) for width in pulses.widths(train, measured)]
-    residual = train.residual_db[measured]
-    if np.any(np.isnan(residual)):
-        raise MeasurementError("a gap between IF pulses could not be found")
-    figures.append(("residual_lo_db", residual.min()))
+    figures += _frame_figures(time, waves, train, measured)
     figures += [("rise_lag_ns", 1e9 * train.lag[0]), ("fall_lag_ns", 1e9 * train.lag[1])]
     start = train.rises[prbs[0]]
     figures.append(("power_mw", 1e3 * pulses.power(time, waves["vdd"], waves["idd"], start, start + PRBS_PERIOD * train.period)))
-    margins = [(trail, lead) for index, trail, lead in pulses.flip_margins(time, waves, train) if index in measured]
-    figures += [("flip_trail_ns", 1e9 * trail) for trail, _ in margins]
-    figures += [("flip_lead_ns", 1e9 * lead) for _, lead in margins]
-    figures += [("flip_margin_ns", 1e9 * min(trail, lead)) for trail, lead in margins]
     return figures
 
 
 def tx_sym(folder, lead):
-    time, waves = _train(folder / "tx_sym.dat")
+    time, waves = _train(folder / "tx_sym.dat", ["loa", "lob"])
     train = pulses.analyse(time, waves, lead)
-    return [("correlation", pulses.correlation(train))]
+    # a frame's gap runs up to the next pulse, which the record must hold
+    frames = np.nonzero(train.rises + 2 * train.period <= time[-1])[0]
+    failed = ~(train.absolute_ok & train.chain_ok)
+    figures = [("correlation", pulses.correlation(train)), ("errors", int(np.count_nonzero(failed)))]
+    return figures + _frame_figures(time, waves, train, frames)
 
 
 def tx_s11(folder, low=3.5e9, high=4.5e9):

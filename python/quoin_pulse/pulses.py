@@ -56,6 +56,8 @@ class Train:
     width: np.ndarray
     residual_db: np.ndarray
     floor: np.ndarray
+    gap_start: np.ndarray
+    gap_stop: np.ndarray
     lag: tuple
     absolute_ok: np.ndarray
     chain_ok: np.ndarray
@@ -172,12 +174,12 @@ def analyse(time, waves, lead):
     lag = (float(np.median(rise_lags)), float(np.median(fall_lags)))
 
     # residual LO over the gap between IF pulses
+    gap_start = if_fall + lag[1] + GAP_GUARD
+    gap_stop = next_rise + lag[0] - GAP_GUARD
     residual = np.full(len(keep), np.nan)
     floor = np.full(len(keep), np.nan)
-    for n, (fall, following) in enumerate(zip(if_fall, next_rise)):
-        if not (np.isfinite(fall) and np.isfinite(following)):
-            continue
-        gap = (time > fall + lag[1] + GAP_GUARD) & (time < following + lag[0] - GAP_GUARD)
+    for n, (start, stop) in enumerate(zip(gap_start, gap_stop)):
+        gap = (time > start) & (time < stop)
         if not np.any(gap):
             continue
         floor[n] = envelope[gap].max() / peak[n]
@@ -199,7 +201,7 @@ def analyse(time, waves, lead):
     chain = (np.sign(frames @ mean_pulse) == sign) & (pp >= 0.5 * np.median(pp))
 
     return Train(rises[keep], bits, mode_all[keep], starts, period, if_rise, if_fall, frames, envelopes,
-                 peak, pp, width, residual, floor, lag, absolute, chain)
+                 peak, pp, width, residual, floor, gap_start, gap_stop, lag, absolute, chain)
 
 
 def widths(train, frames):
@@ -214,6 +216,17 @@ def widths(train, frames):
     if np.any(np.isnan(train.width[frames])):
         raise MeasurementError("an envelope never falls to 10% of its peak inside its frame")
     return train.width[frames]
+
+
+def gap_swing(time, values, train, frames):
+    """The largest peak-to-peak of a waveform over the gaps after the given frames."""
+    swings = []
+    for start, stop in zip(train.gap_start[frames], train.gap_stop[frames]):
+        gap = (time > start) & (time < stop)
+        if not np.any(gap):
+            raise MeasurementError(f"no gap found after the pulse at {start * 1e9:.2f} ns")
+        swings.append(values[gap].max() - values[gap].min())
+    return max(swings)
 
 
 def correlation(train):

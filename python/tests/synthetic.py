@@ -11,14 +11,15 @@ SIGMA_PER_WIDTH = 1 / (2 * math.sqrt(2 * math.log(10)))
 
 def train(data, modes=None, period=2.5e-9, first=5e-9, step=1e-12, lo=4e9, width=1.4e-9, centre=1.6e-9,
           if_width=1.55e-9, amplitude=0.2, amplitudes=None, invert=False, floor=0.0, flip=0.45e-9,
-          skew=None, lag=0.0, ripple=0.0, vdd=1.2, supply_ma=5.0):
+          skew=None, lag=0.0, ripple=0.0, vdd=1.2, supply_ma=5.0, cm_ring=0.0):
     """Waveforms of a pulse train, one pulse per clock rise.
 
     data and modes are the DATA and MODE levels at each rise, and the sent bits follow
     the logic's own definition. invert turns every pulse and the phase selector over.
     skew maps a rise index to a delay of that pulse alone, and lag delays every output pulse
     against the IF pulse. ripple is the share of the IF pulse that rides on it at twice the LO,
-    as the mixer's switched RF nodes leave it.
+    as the mixer's switched RF nodes leave it. The output common mode carries 50 mV at twice the
+    LO under each pulse and a steady 4.4 GHz ring of amplitude cm_ring.
     """
     count = len(data)
     modes = modes if modes is not None else [0] * count
@@ -37,10 +38,12 @@ def train(data, modes=None, period=2.5e-9, first=5e-9, step=1e-12, lo=4e9, width
     sigma, if_sigma = width * SIGMA_PER_WIDTH, if_width * SIGMA_PER_WIDTH
     out = np.zeros_like(time)
     pulse = np.zeros_like(time)
+    cm = vdd + cm_ring * np.sin(2 * math.pi * 4.4e9 * time)
     for k, rise in enumerate(rises):
         late = skew.get(k, 0.0) + lag
         envelope = np.exp(-((time - rise - centre - late) ** 2) / (2 * sigma ** 2))
         out += sign[k] * amplitudes[k] * envelope * np.cos(2 * math.pi * lo * (time - late))
+        cm += 0.05 * envelope ** 2 * np.cos(4 * math.pi * lo * (time - late))
         shape = 0.4 * np.exp(-((time - rise - centre) ** 2) / (2 * if_sigma ** 2))
         pulse += shape * (1 + ripple * np.sin(4 * math.pi * lo * time))
     out += floor * amplitude * np.cos(2 * math.pi * lo * time)
@@ -55,7 +58,7 @@ def train(data, modes=None, period=2.5e-9, first=5e-9, step=1e-12, lo=4e9, width
     out2 = np.where(state > 0, lon, lop)
     gate = state * np.sin(2 * math.pi * lo * (time - 30e-12)) > 0
 
-    return time, {"clk": clk, "rst_n": np.full_like(time, vdd), **levels, "out": out, "pulse": pulse,
+    return time, {"clk": clk, "rst_n": np.full_like(time, vdd), **levels, "out": out, "cm": cm, "pulse": pulse,
                   "out1": out1, "out2": out2, "lop": lop, "lon": lon, "loa": vdd * gate, "lob": vdd * ~gate,
                   "vdd": np.full_like(time, vdd), "idd": np.full_like(time, -supply_ma * 1e-3)}, bits, rises
 

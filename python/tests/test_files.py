@@ -60,6 +60,16 @@ def test_tx_prbs_figures(tmp_path, capsys):
     assert np.allclose(values["flip_lead_ns"], 0.375, atol=0.02)
     assert np.allclose(values["flip_trail_ns"], 0.575, atol=0.02)
     assert np.allclose(values["flip_margin_ns"], 0.375, atol=0.02)
+    assert values["cm_gap_mv"][0] < 0.5
+
+
+def test_tx_prbs_common_mode_ring(tmp_path, capsys):
+    data, modes = DATA + [0] * 128, [0] * 8 + [1] * 128
+    for ring in (0.01, 0.004):
+        record(tmp_path / "tx_prbs.dat", data=data, modes=modes, cm_ring=ring)
+        code, printed, values = figures(capsys, "tx_prbs", "--dir", str(tmp_path), "--lead-ns", "4.9")
+        assert code == 0, printed
+        assert values["cm_gap_mv"][0] == pytest.approx(2e3 * ring, abs=0.5)
 
 
 def test_tx_prbs_counts_an_inverted_train(tmp_path, capsys):
@@ -75,3 +85,19 @@ def test_tx_prbs_needs_a_whole_period(tmp_path, capsys):
     record(tmp_path / "tx_prbs.dat", data=data, modes=modes)
     code, printed, _ = figures(capsys, "tx_prbs", "--dir", str(tmp_path), "--lead-ns", "4.9")
     assert code == 1 and "whole period" in printed
+
+
+def test_tx_sym_figures(tmp_path, capsys):
+    # the bench's clock runs one period past the pattern, so the last pulse has its gap
+    # The file keeps every sample, since a 4 ps grid would move the clock edges that
+    # place each frame by up to 4 ps and cost 0.005 of correlation.
+    data = [1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 0, 0]
+    time, waves, _, _ = train(data=data)
+    waves["rst"] = waves.pop("rst_n")
+    write_wrdata(tmp_path / "tx_sym.dat", time, waves, every=1)
+    code, printed, values = figures(capsys, "tx_sym", "--dir", str(tmp_path), "--lead-ns", "4.9")
+    assert code == 0, printed
+    assert values["correlation"][0] == pytest.approx(1.0, abs=1e-3)
+    assert values["errors"] == [0]
+    assert np.allclose(values["width_ns"], 1.4, rtol=0.01)
+    assert len(values["flip_lead_ns"]) == sum(a != b for a, b in zip(data, data[1:]))
