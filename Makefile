@@ -12,7 +12,11 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := typ slow fast
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist rtl venv test typ corners mc plots layout model psd flow clean
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := qp_lobuf qp_mixer
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+
+.PHONY: all netlist rtl venv gds test typ corners mc plots layout model psd flow clean
 
 all: netlist rtl venv
 
@@ -23,6 +27,15 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
 	@test -s $@
+
+# drawn cells, one Magic run for each; Magic leaves EXTBlock out of rppd, so KLayout adds it
+gds: $(LAYOUTS)
+
+build/layout/%.gds: layout/core.tcl $(DRAWN:%=layout/%.tcl) layout/extblock.py
+	@mkdir -p build/layout
+	cd build/layout && LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; tail -20 build/layout/$*.log; exit 1; }
+	klayout -b -r layout/extblock.py -rd files=$@
 
 # logic for d_cosim
 rtl: build/rtl/qp_logic.vvp

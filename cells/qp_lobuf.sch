@@ -54,16 +54,3 @@ C {lab_pin.sym} -220 -80 0 0 {name=l30 lab=X2}
 C {lab_pin.sym} -180 -50 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} -180 -80 0 1 {name=l32 lab=VSS}
 T {drives two mixer gate couplings} -140 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -1000 200 0 0 {name=CG model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -1000 170 0 1 {name=l33 lab=G}
-C {lab_pin.sym} -1000 230 0 1 {name=l34 lab=VSS}
-T {wire estimates} -940 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -800 200 0 0 {name=CX1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} -800 170 0 1 {name=l35 lab=X1}
-C {lab_pin.sym} -800 230 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -600 200 0 0 {name=CX2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} -600 170 0 1 {name=l37 lab=X2}
-C {lab_pin.sym} -600 230 0 1 {name=l38 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -400 200 0 0 {name=COUT model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -400 170 0 1 {name=l39 lab=OUT}
-C {lab_pin.sym} -400 230 0 1 {name=l40 lab=VSS}

@@ -72,25 +72,3 @@ C {lab_pin.sym} -180 170 0 1 {name=l43 lab=IFN}
 C {lab_pin.sym} -220 200 0 0 {name=l44 lab=GB2}
 C {lab_pin.sym} -180 230 0 1 {name=l45 lab=RFP}
 C {lab_pin.sym} -180 200 0 1 {name=l46 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -1400 360 0 0 {name=CGA1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -1400 330 0 1 {name=l47 lab=GA1}
-C {lab_pin.sym} -1400 390 0 1 {name=l48 lab=VSS}
-T {wire estimates} -1340 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -1200 360 0 0 {name=CGA2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -1200 330 0 1 {name=l49 lab=GA2}
-C {lab_pin.sym} -1200 390 0 1 {name=l50 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -1000 360 0 0 {name=CGB1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -1000 330 0 1 {name=l51 lab=GB1}
-C {lab_pin.sym} -1000 390 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -800 360 0 0 {name=CGB2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -800 330 0 1 {name=l53 lab=GB2}
-C {lab_pin.sym} -800 390 0 1 {name=l54 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -600 360 0 0 {name=CRP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -600 330 0 1 {name=l55 lab=RFP}
-C {lab_pin.sym} -600 390 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -400 360 0 0 {name=CRN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -400 330 0 1 {name=l57 lab=RFN}
-C {lab_pin.sym} -400 390 0 1 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -200 360 0 0 {name=CIF model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -200 330 0 1 {name=l59 lab=IFP}
-C {lab_pin.sym} -200 390 0 1 {name=l60 lab=VSS}
