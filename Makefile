@@ -13,7 +13,7 @@ CORNERS := typ slow fast
 JOBS ?= $(shell nproc)
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := qp_lobuf qp_mixer
+DRAWN := qp_ps qp_lobuf qp_mixer
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all netlist rtl venv gds test typ corners mc plots layout model psd flow clean

@@ -61,7 +61,7 @@ C {lab_pin.sym} -620 0 0 0 {name=l37 lab=DB}
 C {lab_pin.sym} -580 30 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} -580 0 0 1 {name=l39 lab=VSS}
 T {SB inverter} -540 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -120 0 0 {name=MTN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -120 0 0 {name=MTN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -150 0 1 {name=l40 lab=DB}
 C {lab_pin.sym} -220 -120 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} -180 -90 0 1 {name=l42 lab=S}
@@ -72,22 +72,6 @@ C {lab_pin.sym} -180 -30 0 1 {name=l44 lab=DB}
 C {lab_pin.sym} -220 0 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} -180 30 0 1 {name=l46 lab=S}
 C {lab_pin.sym} -180 0 0 1 {name=l47 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} -1400 260 0 0 {name=CDB model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} -1400 230 0 1 {name=l48 lab=DB}
-C {lab_pin.sym} -1400 290 0 1 {name=l49 lab=VSS}
-T {wire estimates} -1340 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -1200 260 0 0 {name=CS model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} -1200 230 0 1 {name=l50 lab=S}
-C {lab_pin.sym} -1200 290 0 1 {name=l51 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -1000 260 0 0 {name=CSB model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} -1000 230 0 1 {name=l52 lab=SB}
-C {lab_pin.sym} -1000 290 0 1 {name=l53 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -800 260 0 0 {name=CO1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -800 230 0 1 {name=l54 lab=OUT1}
-C {lab_pin.sym} -800 290 0 1 {name=l55 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -600 260 0 0 {name=CO2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -600 230 0 1 {name=l56 lab=OUT2}
-C {lab_pin.sym} -600 290 0 1 {name=l57 lab=VSS}
 T {LO transmission gates} -1400 380 0 0 0.3 0.3 {}
 T {D = 1 connects LOP to OUT1 and LON to OUT2. All four are 5u/7.5u. Their mid-rail conduction at ss and -20 C sets the size, and wider only adds select load.} -1400 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1400 520 0 0 {name=M1N l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -36,7 +36,7 @@ proc via {x y bottom top} {
     for {set level $bottom} {$level < $top} {incr level} {
         if {$level < 5} {
             set cut 0.26
-            set pads [list 0.4 0.4]
+            set pads [list 0.38 0.38]
         } else {
             # TopVia1 needs 0.62 of metal5 and a TopMetal1 pad of 1.64 at least
             set cut 0.7
@@ -110,7 +110,7 @@ proc cmim {instance x y side} {
 }
 
 # Leaves
-foreach leaf {qp_lobuf qp_mixer} {
+foreach leaf {qp_ps qp_lobuf qp_mixer} {
     source [file join $layout_dir $leaf.tcl]
 }
 
