@@ -165,8 +165,8 @@ rect metal1 [expr {$width - 0.5}] 0 $width 31.4
 
 # LO and output buses, joined up and down on metal4 at the sides
 foreach bus [list $p_bus $n_bus] {
-    wire metal3 0.3 [expr {$axis - 6.1}] [dict get $bus LOP] [expr {$axis + 3.2}] [dict get $bus LOP]
-    wire metal3 0.3 [expr {$axis - 3.2}] [dict get $bus LON] [expr {$axis + 6.1}] [dict get $bus LON]
+    wire metal3 0.3 [expr {$axis - 7.3}] [dict get $bus LOP] [expr {$axis + 5.3}] [dict get $bus LOP]
+    wire metal3 0.3 [expr {$axis - 5.3}] [dict get $bus LON] [expr {$axis + 7.3}] [dict get $bus LON]
     wire metal3 0.3 [expr {$axis - 5.3}] [dict get $bus OUT] [expr {$axis - 2.69}] [dict get $bus OUT]
     wire metal3 0.3 [expr {$axis + 2.69}] [dict get $bus OUT] [expr {$axis + 5.3}] [dict get $bus OUT]
 }
@@ -179,7 +179,7 @@ foreach side {-1 1} {
 
 # LO pin bias: RPB and RPT on the left, RNB and RNT on the right
 foreach {side lo} {-1 LOP 1 LON} {
-    set x_join [expr {$axis + $side * 6.1}]
+    set x_join [expr {$axis + $side * 7.3}]
     set x_low [expr {$axis + $side * 8.5}]
     set x_high [expr {$axis + $side * 9.7}]
     rppd XR${lo}B $x_low 9.74 17
@@ -203,8 +203,8 @@ wire metal2 0.3 [expr {$c1 - 1.1}] 0.15 [expr {$c1 - 1.1}] $y_mid
 pin VDD metal1 0.9 14.9 [expr {$width - 0.9}] 15.7
 pin VSS metal1 0 0 $width 0.8
 pin D metal2 [expr {$c1 - 1.25}] 0 [expr {$c1 - 0.95}] 0.3
-pin LOP metal4 [expr {$axis - 6.25}] 32.4 [expr {$axis - 5.95}] 32.9
-pin LON metal4 [expr {$axis + 5.95}] 32.4 [expr {$axis + 6.25}] 32.9
+pin LOP metal4 [expr {$axis - 7.45}] 32.4 [expr {$axis - 7.15}] 32.9
+pin LON metal4 [expr {$axis + 7.15}] 32.4 [expr {$axis + 7.45}] 32.9
 pin OUT1 metal4 [expr {$axis - 5.45}] 22.0 [expr {$axis - 5.15}] 22.5
 pin OUT2 metal4 [expr {$axis + 5.15}] 22.0 [expr {$axis + 5.45}] 22.5
 
