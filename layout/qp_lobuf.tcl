@@ -27,15 +27,20 @@ rect nwell 7.0 6.9 14.2 $height
 rect nsd 7.3 [expr {$height - 0.65}] 13.9 [expr {$height - 0.35}]
 rect nsc 7.4 [expr {$height - 0.58}] 13.8 [expr {$height - 0.42}]
 
+# Both fingers of a device share the middle strip as drain, which halves the
+# drain junction of the outer-drain layout that the generator makes by default.
+set middle_drain {viasrc 100 viadrn 0}
 foreach {x wp wn name} $stages {
     set y_n [expr {$y_ndiff + $wn / 2.0 + 0.095}]
     set y_p [expr {$y_pdiff - $wp / 2.0 - 0.095}]
-    nmos X${name}N $x $y_n $wn 2 top
-    pmos X${name}P $x $y_p $wp 2 bottom
+    nmos X${name}N $x $y_n $wn 2 top {*}$middle_drain
+    pmos X${name}P $x $y_p $wp 2 bottom {*}$middle_drain
 
     # sources to the rails
-    rect metal1 [expr {$x - 0.13}] 0.7 [expr {$x + 0.13}] [expr {$y_ndiff + 0.1}]
-    rect metal1 [expr {$x - 0.13}] [expr {$y_pdiff - 0.1}] [expr {$x + 0.13}] [expr {$height - 0.7}]
+    foreach dx {-0.51 0.51} {
+        rect metal1 [expr {$x + $dx - 0.15}] 0.7 [expr {$x + $dx + 0.15}] [expr {$y_ndiff + 0.1}]
+        rect metal1 [expr {$x + $dx - 0.15}] [expr {$y_pdiff - 0.1}] [expr {$x + $dx + 0.15}] [expr {$height - 0.7}]
+    }
 
     # gates joined down the middle, input from the left on via1
     rect metal1 [expr {$x - 0.15}] [expr {$y_ndiff + $wn + 0.14}] \
@@ -43,24 +48,21 @@ foreach {x wp wn name} $stages {
     wire metal1 0.3 [expr {$x - 1.1}] $y_mid $x $y_mid
     via [expr {$x - 1.1}] $y_mid 1 2
 
-    # drains on metal2, joined across the middle
-    foreach dx {-0.51 0.51} {
-        rect metal2 [expr {$x + $dx - 0.15}] [expr {$y_ndiff + 0.05}] \
-            [expr {$x + $dx + 0.15}] [expr {$y_pdiff - 0.05}]
-    }
+    # drain on metal2 from one device to the other
+    rect metal2 [expr {$x - 0.15}] [expr {$y_ndiff + 0.05}] [expr {$x + 0.15}] [expr {$y_pdiff - 0.05}]
 }
 
 # Each output runs right on metal2 to the next input, the last to OUT
 foreach {x wp wn name} $stages {
     set end [expr {$x + 2.3 - 1.1}]
-    wire metal2 0.3 [expr {$x - 0.51}] $y_mid [expr {min($end, $width - 0.15)}] $y_mid
+    wire metal2 0.3 $x $y_mid [expr {min($end, $width - 0.15)}] $y_mid
 }
 
 # Feedback resistor from X1 (bottom end) to G (top end)
 rppd XRF $x_res [expr {$height / 2.0}] 10
 set res_top [expr {$height / 2.0 + 5.24}]
 set res_bottom [expr {$height / 2.0 - 5.24}]
-wire metal2 0.3 $x_res $res_bottom 8.09 $res_bottom
+wire metal2 0.3 $x_res $res_bottom 8.6 $res_bottom
 
 # Input capacitor above the row, bottom plate G, top plate IN
 set cap_y [expr {$height + 0.6 + 7.1}]

@@ -33,22 +33,24 @@ set inverters [list \
     IA $c1 3.0 1 2.0 1 \
     IB $c2 5.0 2 3.0 2 \
     SB $c3 5.5 2 5.0 1]
+# Two-finger devices share their middle strip as drain, as in qp_lobuf.
+set middle_drain {viasrc 100 viadrn 0}
 foreach {name x wp np wn nn} $inverters {
-    nmos XM${name}N $x [origin $y_nd $wn top] $wn $nn top
-    pmos XM${name}P $x [origin [expr {$y_pd - $wp}] $wp bottom] $wp $np bottom
+    nmos XM${name}N $x [origin $y_nd $wn top] $wn $nn top {*}[expr {$nn == 2 ? $middle_drain : {}}]
+    pmos XM${name}P $x [origin [expr {$y_pd - $wp}] $wp bottom] $wp $np bottom {*}[expr {$np == 2 ? $middle_drain : {}}]
     set drains {}
     foreach {fingers bottom top} [list $nn $y_nd [expr {$y_nd + $wn}] $np [expr {$y_pd - $wp}] $y_pd] {
-        set sources [expr {$fingers == 1 ? {0.255} : {0}}]
-        foreach dx [expr {$fingers == 1 ? {-0.255} : {-0.51 0.51}}] {
+        set sources [expr {$fingers == 1 ? {0.255} : {-0.51 0.51}}]
+        foreach dx [expr {$fingers == 1 ? {-0.255} : {0}}] {
             rect metal2 [expr {$x + $dx - 0.15}] [expr {max($bottom + 0.05, $y_mid - 0.15)}] \
                 [expr {$x + $dx + 0.15}] [expr {min($top - 0.05, $y_mid + 0.15)}]
             lappend drains [expr {$x + $dx}]
         }
         foreach dx $sources {
             if {$bottom < $y_mid} {
-                rect metal1 [expr {$x + $dx - 0.13}] 0.7 [expr {$x + $dx + 0.13}] [expr {$bottom + 0.1}]
+                rect metal1 [expr {$x + $dx - 0.15}] 0.7 [expr {$x + $dx + 0.15}] [expr {$bottom + 0.1}]
             } else {
-                rect metal1 [expr {$x + $dx - 0.13}] [expr {$top - 0.1}] [expr {$x + $dx + 0.13}] 15.0
+                rect metal1 [expr {$x + $dx - 0.15}] [expr {$top - 0.1}] [expr {$x + $dx + 0.15}] 15.0
             }
         }
     }
@@ -85,9 +87,9 @@ rect metal1 [expr {$c4 - 1.25}] 0.7 [expr {$c4 - 0.95}] [expr {$y_pd - 3.14}]
 # S and SB go up on metal2 to the gate buses of the transmission gates
 set y_sb 23.4
 set y_s 24.2
-set x_sb [expr {$c3 + 0.51}]
+set x_sb $c3
 set x_s [expr {$c4 + 0.51}]
-rect metal2 [expr {$x_sb - 0.15}] [expr {$y_pd - 0.5}] [expr {$x_sb + 0.15}] $y_sb
+rect metal2 [expr {$x_sb - 0.1}] [expr {$y_pd - 0.5}] [expr {$x_sb + 0.1}] $y_sb
 via $x_sb $y_sb 2 3
 rect metal2 [expr {$x_s - 0.1}] [expr {$y_pd - 0.5}] [expr {$x_s + 0.1}] $y_s
 via $x_s $y_s 2 4
