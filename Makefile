@@ -33,7 +33,7 @@ gds: $(LAYOUTS)
 
 build/layout/%.gds: layout/core.tcl $(DRAWN:%=layout/%.tcl) layout/extblock.py
 	@mkdir -p build/layout
-	cd build/layout && LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	cd build/layout && LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; tail -20 build/layout/$*.log; exit 1; }
 	klayout -b -r layout/extblock.py -rd files=$@
 
@@ -51,8 +51,8 @@ build/venv/.done: python/requirements.txt
 	$(PYTHON) -m pip install --quiet -r python/requirements.txt
 	touch $@
 
-# the project's test command
-test: all
+# the project's test command; signoff/qp_core.toml judges the drawn cells
+test: all gds
 	cd python && ../$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \

@@ -61,3 +61,63 @@ An independent review of the first cut found that the bootstrap of the cascode g
 6. The duty cycle at slow depended strongly on the first stage's p/n ratio (36% at 2, 54% at 1.5). The first stage now has 1.5 and the later stages 1.7, with faster stages.
 7. The two windows of ps_skew were unequal, because the D = 0 window had never followed a flip. Both windows now start 3 ns after a flip.
 8. In tx_prbs at slow the pulse right after a phase flip was up to 24% smaller than the others (301 mV against 378 mV in a short run, 289 mV least over the PRBS period), so output_vpp missed 300 mV there. Each flip connects an OUT node that holds one LO pin's instantaneous voltage to the other pin, which kicks both pin biases apart by tens of millivolts (9 ns to recover through 4.4 kohm and the 2 pF coupling). The LO buffer's self-bias followed that step with its 8 ns time constant, so LOA and LOB ran at duty cycles of 61% and 29% during the next pulse. RF is now 5.2 kohm, which makes that time constant 1.4 ns, and the same short run gives 366 to 387 mV. A lower pin bias resistance (1.3 kohm Thevenin) made it worse (340 mV least) and was not kept. The buffer loop's phase margin rose to 96 to 113 degrees, and the duty cycle at slow is 48%.
+
+## Layout
+
+The leaves qp_ps, qp_lobuf and qp_mixer are drawn by layout/core.tcl in Magic, one cell each, from the kit's device generators and a few painting helpers. `make gds` runs Magic once for each cell and writes build/layout/CELL.gds, then layout/extblock.py adds the EXTBlock layer that Magic leaves out of rppd. signoff/qp_core.toml checks them against their netlisted schematics. qp_da and the wiring of qp_core are not drawn yet, so both stand in that configuration with no layout.
+
+| Cell | Size | MOS fingers drawn | Extracted devices |
+|---|---|---|---|
+| qp_lobuf | 14.2 x 31.8 um | 12 | 12 MOS, 1 cap_cmim, 1 rppd |
+| qp_mixer | 47.0 x 41.8 um | 9 | 9 MOS, 4 cap_cmim, 13 rppd |
+| qp_ps | 22.0 x 33.15 um | 29 | 29 MOS, 4 rppd |
+
+qp_lobuf has its input capacitor on top and the three inverters in a row below it, VSS along the bottom and VDD along the top on metal1. IN is on metal4 at the top edge and OUT on metal2 at the right edge, so qp_core can place a mirrored copy for LOB. Every two-finger device uses its shared middle strip as the drain.
+
+In qp_mixer the four switches are one row of eight 3 um fingers, gated A1 B2 A2 B1 B1 A2 B2 A1, so all four share one centroid and every RF strip lies between one A gate and one B gate. The IF and RF strips go down to buses below the row, and the gate pairs are joined above it on metal1 to metal4. The coupling capacitors form a 2 x 2 array with A on the left and B on the right, and each 58 um bias resistor is three segments of 19.33 um in series, in columns outside the capacitors. RFP and RFN leave at the bottom edge on metal4, one on each side of the axis, and LOA and LOB come in on TopMetal1 at the left and right edges, far from the RF wiring. The extraction gives RFP 0.091 fF to the A gates and 0.096 fF to the B gates, RFN 0.083 fF and 0.069 fF, and no coupling from LOA or LOB to either RF net.
+
+qp_ps has the driver in a row at the bottom and the transmission gates above it, one pMOS and one nMOS of four fingers on each side of the axis, with strips LOP OUT1 LON OUT1 LOP on the left and their mirror image on the right. The LO pin bias resistors stand at the sides. MTN was changed from one finger to two (still 4 um), so that its strips line up with those of MTP.
+
+The three schematics lost their estimated wire loads. Until signoff/quoin_pulse.toml carries the layout keys, its benches simulate these leaves with no wiring at all.
+
+### Extracted leaves against the schematics
+
+Each bench was run once with `signoff sim` on a scratch copy of signoff/quoin_pulse.toml that adds the three layout keys, and on the schematics with their wire estimates as they stood before this work.
+
+| Figure | Bench, corner | Schematic | Extracted |
+|---|---|---|---|
+| skew_ps, skew_lob_ps | ps_skew, typ | 0.01, -0.22 ps | -0.14, -0.82 ps |
+| duty_pct, duty_lob_pct | ps_skew, typ | 50.25, 50.23 % | 49.73, 49.65 % |
+| skew_ps, skew_lob_ps | ps_skew, slow | 0.00, -0.48 ps | -0.45, -1.43 ps |
+| duty_pct, duty_lob_pct | ps_skew, slow | 47.98, 47.34 % | 46.48, 46.07 % |
+| flip_ns | ps_skew, typ | 0.418 | 0.349 |
+| idd_ma | ps_skew, typ | 1.586 | 1.572 |
+| pm_deg | lobuf_loop, typ | 112.5 | 110.3 |
+| resid_db | mixer_pass, typ | 36.1 | 37.3 |
+| overdrive_mv | mixer_pass, typ | 540.7 | 515.3 |
+| pass_mv | mixer_pass, typ | 190.6 | 193.3 |
+
+flip_ns counts whole LO edges, so it moves in steps. Magic extracts one device per finger, which takes the three leaves in ps_skew from 37 MOS instances to 62. With the coupling capacitors of the extraction, ps_skew at typ took 97 s of CPU time against 67 s, and mixer_pass 96 s against 58 s.
+
+### Failures met while drawing
+
+1. After a device generator runs, Magic's box stays in the device cell, so the next getcell and identify failed with "The box is in cell ...". The place helper now sets the box afresh with `box values` before each getcell. getcell also refuses an orientation of 0, so none is passed for an unturned cell.
+2. In qp_lobuf one stage's input via sat 0.04 um from the previous stage's drain strap (M2.b). The stage pitch was widened from 2.0 to 2.3 um.
+3. A via4 on the tab of the input capacitor's bottom plate was 0.77 um from the MIM (MIM.i, 0.81 um). The via stack was moved to 0.97 um.
+4. The gate strip of each inverter overran its pad by 0.07 um toward the source strip (M1.b). The strip now ends at the pad edges.
+5. The first qp_lobuf had one metal2 bar across all stages, which shorted G, X1, X2 and OUT. Each stage now has its own output bar.
+6. LVS saw no rppd, because Magic writes it without EXTBlock (111/0). layout/extblock.py adds it over the resistor poly grown by 0.18 um, as the kit's Magic output rule intends.
+7. The first extblock.py copied the resistor's pSD, and the turned replica resistor in qp_mixer then had none. Magic writes the pSD of a cell only the first time that cell is written in a session, and that resistor cell had gone into qp_lobuf.gds first. make now runs Magic once for each GDS file, and EXTBlock is taken from the poly.
+8. The LOA strip on TopMetal1 ran between the two rows of capacitors and left 0.45 um notches to the top plates (TM1.b, 1.64 um). LOA now enters the lower capacitor at the middle of its side.
+9. LVS found all four mixer gates on one net: the MOS helper always set conn_gates 1, which joined the eight gates of the switch row. The helpers now pass extra generator parameters, and the switch row takes conn_gates 0.
+10. EXTBlock of neighbouring resistor segments was 0.14 um apart at a 1.0 um pitch (EXTB.b, 0.31 um). The pitch is 1.2 um.
+11. Via pads of 0.36 um leave 0.13 um2 on the middle metals of a stack (M2.d to M4.d, 0.144 um2). The pads are 0.38 um.
+12. In qp_ps the tap was 0.2 um inside the nwell (NW.e, 0.24 um), an output bar overshot its first drain strap toward the next input via (M2.b), and unused resistor terminal stubs were under the metal2 area (M2.d). The tap was shortened, the bar starts on the strap, and the stubs got pads.
+13. The LO joins of qp_ps first ran 0.8 um beside the output joins for 12 um. The extraction gave LOP 6.9 fF to OUT1 against 5.5 fF from LON, and LON 7.3 fF to OUT2 against 5.1 fF from LOP, so the symbol of D = 0 saw more of the unselected LO than that of D = 1. The joins were moved 2 um away and the LO buses now run past both output segments, which gives 6.06 and 5.94 fF on OUT1 and 6.36 and 5.65 fF on OUT2.
+14. With the generator's default of drains on the outer strips, ps_skew at slow gave a duty cycle of 40.7 % and 38.8 % on LOA and LOB against 48.0 % and 47.3 % on the schematic, since each output carried two end strips of drain. The inverters in qp_lobuf and qp_ps now drain on the shared middle strip, which gives 46.5 % and 46.1 %. The SB feeder then had to be narrowed to 0.2 um to keep 0.21 um from a strip via in the gates above (M2.b, seen only by the kit's deck).
+
+Magic's own DRC flags TopMetal1 that leaves a capacitor's top plate as within 0.6 um of the MIM (MIM.e), although that metal is the plate's own net. The kit's KLayout deck, which signoff uses, passes it.
+
+### Still to come
+
+qp_da is being re-fingered and is not drawn. qp_core will place the leaves with the two LO buffers mirrored about the axis, and its configuration needs one row on qp_core alone, which is not written yet, so signoff/qp_core.toml fails its spec check until then.
