@@ -31,25 +31,27 @@ proc wire {layer width x1 y1 x2 y2} {
     }
 }
 
-# Via stack centred on (x, y) from metal $bottom up to metal $top
+# Via stack centred on (x, y) from metal $bottom up to metal $top. Pads of
+# 0.38 um keep the 0.144 um2 minimum area on the metals between two vias.
 proc via {x y bottom top} {
     for {set level $bottom} {$level < $top} {incr level} {
         if {$level < 5} {
-            set cut 0.26
-            set pads [list 0.38 0.38]
+            set sizes {0.26 0.38 0.38}
         } else {
             # TopVia1 needs 0.62 of metal5 and a TopMetal1 pad of 1.64 at least
-            set cut 0.7
-            set pads [list 0.9 1.7]
+            set sizes {0.7 0.9 1.7}
         }
-        foreach metal [list $level [expr {$level + 1}]] pad $pads {
+        dict set cuts $level [lindex $sizes 0]
+        foreach metal [list $level [expr {$level + 1}]] pad [lrange $sizes 1 2] {
             set half [expr {$pad / 2.0}]
             rect metal$metal [expr {$x - $half}] [expr {$y - $half}] \
                 [expr {$x + $half}] [expr {$y + $half}]
         }
     }
-    for {set level $bottom} {$level < $top} {incr level} {
-        set half [expr {$level < 5 ? 0.13 : 0.35}]
+
+    # cuts after the pads, which would otherwise paint over them
+    dict for {level cut} $cuts {
+        set half [expr {$cut / 2.0}]
         rect via$level [expr {$x - $half}] [expr {$y - $half}] \
             [expr {$x + $half}] [expr {$y + $half}]
     }
@@ -75,9 +77,10 @@ proc place {cell instance x y {orient {}}} {
 # Kit device generators
 #
 # A MOS device is drawn with its gate contacts on one side only. With gates
-# on top its diffusion spans y - w/2 - 0.095 to y + w/2 - 0.095, the
-# source and drain strips sit 0.51 apart at x + (i - nf/2) * 0.51 with the
-# drains on the even strips, and only the drains carry via1 and metal2.
+# on top its diffusion spans y - w/2 - 0.095 to y + w/2 - 0.095, and with
+# gates below it is 0.19 higher. The source and drain strips sit 0.51 apart at
+# x + (i - nf/2) * 0.51, the generator's drains on the even strips, and by
+# default only those carry via1 and metal2.
 
 set mos_common {l 0.13 viasrc 0 viadrn 100 viagate 0 conn_gates 1 guard 0}
 
@@ -95,15 +98,15 @@ proc pmos {instance x y width fingers {gate bottom} args} {
     place $cell $instance $x $y
 }
 
-# rppd bodies are vertical with their terminals at y +- (l/2 + 0.24) on via1 and metal2.
-# The contact bar is off, because CntB.h1 fails on the kit's bar.
+# rppd bodies are vertical with their terminals at y +- (l/2 + 0.24) on via1
+# and metal2. The contact bar is off, since the kit's bar fails CntB.h1.
 proc rppd {instance x y length {orient {}}} {
     set cell [magic::gencell_makecell sg13g2::rppd w 0.5 l $length bar 0 guard 0]
     place $cell $instance $x $y $orient
 }
 
 # cap_cmim is square and centred, its bottom plate on metal5 0.6 beyond the MIM
-# and its top plate on TopMetal1 over 0.3 less than the MIM on each side.
+# and its top plate on TopMetal1 0.2 inside the MIM on each side.
 proc cmim {instance x y side} {
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side]
     place $cell $instance $x $y

@@ -87,6 +87,8 @@ proc res_end {length side} {
     global y_res
     return [expr {$y_res + $side * ($length / 2.0 + 0.24)}]
 }
+set top [res_end 19.335 1]
+set bottom [res_end 19.335 -1]
 foreach {name side} {A -1 B 1} {
     foreach {number first} {1 15.5 2 19.1} {
         set xs {}
@@ -95,15 +97,12 @@ foreach {name side} {A -1 B 1} {
             lappend xs $x
             rppd XR$name${number}_$segment $x $y_res [lindex $lengths $segment]
         }
-        set top [res_end 19.335 1]
-        set bottom [res_end 19.335 -1]
         wire metal2 0.36 [lindex $xs 0] $top [lindex $xs 1] $top
         wire metal2 0.36 [lindex $xs 1] $bottom [lindex $xs 2] $bottom
         wire metal2 0.3 [lindex $xs 2] [res_end 19.33 1] [lindex $xs 2] 38.1
         dict set gate_end $name$number [lindex $xs 0]
     }
 }
-set bottom [res_end 19.335 -1]
 
 # GA2: metal2 left to CA2 and to RA2
 set y [dict get $levels GA2]
