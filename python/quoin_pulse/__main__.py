@@ -67,8 +67,8 @@ def tx_prbs(folder, lead):
     return figures
 
 
-def tx_sym(folder, lead):
-    time, waves = _train(folder / "tx_sym.dat", ["loa", "lob"])
+def tx_sym(folder, lead, record="tx_sym.dat", extra=()):
+    time, waves = _train(folder / record, ["loa", "lob", *extra])
     train = pulses.analyse(time, waves, lead)
     # a frame's gap runs up to the next pulse, which the record must hold
     frames = np.nonzero(train.rises + 2 * train.period <= time[-1])[0]
@@ -110,7 +110,7 @@ def startup(folder, runs, nodes, tolerance, tail):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="quoin_pulse")
-    parser.add_argument("bench", choices=["tx_prbs", "tx_sym", "tx_s11", "startup"])
+    parser.add_argument("bench", choices=["tx_prbs", "tx_sym", "tx_s11", "startup", "core_pulse"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--lead-ns", type=float, default=60.0)
     parser.add_argument("--runs", nargs="*", default=["startup_lo", "startup_late"])
@@ -124,6 +124,8 @@ def main(argv=None):
             figures = tx_prbs(folder, args.lead_ns * 1e-9)
         elif args.bench == "tx_sym":
             figures = tx_sym(folder, args.lead_ns * 1e-9)
+        elif args.bench == "core_pulse":
+            figures = tx_sym(folder, args.lead_ns * 1e-9, "core_pulse.dat", ["cm"])
         elif args.bench == "tx_s11":
             figures = tx_s11(folder)
         else:
