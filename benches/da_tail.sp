@@ -33,6 +33,37 @@ rmn mn inn 200
 
 .control
 set num_threads=1
+
+* Saturation margin vds - vdsat of every device that carries the bias at the
+* quiescent point (vsat of the kit's PSP model, positive when saturated). The
+* diodes MPD, MND and MNR are saturated by construction and left out.
+op
+let sat_mpr_mv = 1e3*@n.xdut.xmpr.nsg13_lv_pmos[vsat]
+let sat_mps_mv = 1e3*@n.xdut.xmps.nsg13_lv_pmos[vsat]
+let sat_mpt_mv = 1e3*@n.xdut.xmpt.nsg13_lv_pmos[vsat]
+let sat_mpg_mv = 1e3*@n.xdut.xmpg.nsg13_lv_pmos[vsat]
+let sat_mng_mv = 1e3*@n.xdut.xmng.nsg13_lv_nmos[vsat]
+let sat_mns_mv = 1e3*@n.xdut.xmns.nsg13_lv_nmos[vsat]
+let sat_mtail_mv = 1e3*@n.xdut.xmtail.nsg13_lv_nmos[vsat]
+let sat_minp_mv = 1e3*@n.xdut.xminp.nsg13_lv_nmos[vsat]
+let sat_minn_mv = 1e3*@n.xdut.xminn.nsg13_lv_nmos[vsat]
+let sat_mcp_mv = 1e3*@n.xdut.xmcp.nsg13_lv_nmos[vsat]
+let sat_mcn_mv = 1e3*@n.xdut.xmcn.nsg13_lv_nmos[vsat]
+compose margins values $&sat_mpr_mv $&sat_mps_mv $&sat_mpt_mv $&sat_mpg_mv $&sat_mng_mv $&sat_mns_mv $&sat_mtail_mv $&sat_minp_mv $&sat_minn_mv $&sat_mcp_mv $&sat_mcn_mv
+let sat_min_mv = vecmin(margins)
+echo "sat_mpr_mv = $&sat_mpr_mv"
+echo "sat_mps_mv = $&sat_mps_mv"
+echo "sat_mpt_mv = $&sat_mpt_mv"
+echo "sat_mpg_mv = $&sat_mpg_mv"
+echo "sat_mng_mv = $&sat_mng_mv"
+echo "sat_mns_mv = $&sat_mns_mv"
+echo "sat_mtail_mv = $&sat_mtail_mv"
+echo "sat_minp_mv = $&sat_minp_mv"
+echo "sat_minn_mv = $&sat_minn_mv"
+echo "sat_mcp_mv = $&sat_mcp_mv"
+echo "sat_mcn_mv = $&sat_mcn_mv"
+echo "sat_min_mv = $&sat_min_mv"
+
 save v(pp) v(pn) i(vsp) i(vsn) i(vdd)
 save @n.xdut.xminp.nsg13_lv_nmos[ids] @n.xdut.xminn.nsg13_lv_nmos[ids] @n.xdut.xmtail.nsg13_lv_nmos[ids]
 tran 2p 33n 0 2p

@@ -11,25 +11,25 @@ C {ipin.sym} -1200 -670 0 0 {name=p4 lab=INN}
 C {opin.sym} -1200 -640 0 0 {name=p5 lab=OUTP}
 C {opin.sym} -1200 -610 0 0 {name=p6 lab=OUTN}
 T {Reference: Vgs(MNS)/RREF} -1200 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1180 -460 0 0 {name=MPD l=0.3u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {mirror diode, 66 uA} -1120 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -960 -460 0 0 {name=MPR l=0.3u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1180 -460 0 0 {name=MPD l=0.3u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror diode, 66 uA in 12 um fingers} -1120 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -960 -460 0 0 {name=MPR l=0.3u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {feeds RREF} -900 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -740 -460 0 0 {name=MPS l=0.3u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -740 -460 0 0 {name=MPS l=0.3u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {feeds MNS} -680 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -520 -460 0 0 {name=MPT l=0.3u w=96u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {feeds the tail diode, 2x for a faster TG} -460 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -460 0 0 {name=MPG l=0.3u w=96u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {feeds the gate bias, 2x for a faster VG} -240 -480 0 0 0.2 0.2 {}
-T {1.4 uA/um puts the mirror's Vdsat near 0.13 V at slow, where MPG is left about 0.12 V with VG at 0.96 V.} -1200 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -520 -460 0 0 {name=MPT l=0.3u w=72u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {feeds the tail diode, 1.5x for a faster TG} -460 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -460 0 0 {name=MPG l=0.3u w=72u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {feeds the gate bias, 1.5x for a faster VG} -240 -480 0 0 0.2 0.2 {}
+T {1.4 uA/um puts the mirror's Vdsat near 0.13 V at slow, where MPG is left about 0.2 V with VG at 0.88 V. pMOS fingers stay at 12 um, because the kit's pMOS model loses current in fingers wider than about 14 um.} -1200 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1180 -300 0 0 {name=MNG l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {holds B at 0.4 to 0.6 V, so MPS stays saturated} -1120 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -960 -300 0 0 {name=MNS l=0.5u w=3.125u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {20 uA/um, where Vgs/R holds over temperature} -900 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -740 -300 0 0 {name=RREF w=1u l=30.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {about 7.9 k, sets 69 uA} -710 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -600 -300 0 0 {name=CCOMP model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-T {2.4 pF dominant pole, RZ adds a zero near the crossover} -570 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -600 -300 0 0 {name=CCOMP model=cap_cmim w=28.2u l=28.2u m=2 spiceprefix=X}
+T {2.4 pF in two units, dominant pole, RZ adds a zero near the crossover} -570 -320 0 0 0.2 0.2 {}
 T {Start-up} -1200 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1180 -100 0 0 {name=MPU l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {weak pull-up, about 1 uA} -1120 -120 0 0 0.2 0.2 {}
@@ -38,46 +38,46 @@ T {weak, holds the kick until A is near its final level} -900 -120 0 0 0.2 0.2 {
 C {sg13g2_pr/sg13_lv_nmos.sym} -740 -100 0 0 {name=MNKICK l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {draws E down while A is low} -680 -120 0 0 0.2 0.2 {}
 T {Tail} -1200 20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1180 100 0 0 {name=MND l=1u w=37.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {two tail fingers, 1:64} -1120 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -960 100 0 0 {name=MTAIL l=1u w=2400u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {8.6 mA at 3.6 uA/um, knee near 0.15 V at slow} -900 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1180 100 0 0 {name=MND l=0.5u w=61u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one finger, 1:88 with the wider tail fingers} -1120 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -960 100 0 0 {name=MTAIL l=0.5u w=3600u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {9.6 mA in eight wide fingers, short and wide for a knee under 0.2 V at 85 C} -900 80 0 0 0.2 0.2 {}
 T {Gate bias and input coupling} -1200 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1180 300 0 0 {name=MNR l=0.13u w=3.125u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1/32 replica of one pair device} -1120 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -960 300 0 0 {name=RX w=1u l=6.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {about 1.8 k, puts S at 0.21 to 0.23 V} -930 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1180 300 0 0 {name=MNR l=0.15u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 1/43 replica of one pair device} -1120 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -960 300 0 0 {name=RX w=1u l=6.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {about 1.7 k, puts S at 0.17 to 0.22 V} -930 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -840 300 0 0 {name=CVG model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 T {1.35 pF} -810 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -700 300 0 0 {name=RBP w=0.5u l=9.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {about 5 k, 3.2 ns with the coupling} -670 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -560 300 0 0 {name=RBN w=0.5u l=9.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {about 5 k} -530 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -420 300 0 0 {name=CCP model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
-T {0.54 pF, gate swing 0.77 of INP at 4 GHz} -390 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -280 300 0 0 {name=CCN model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
-T {0.54 pF} -250 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -420 300 0 0 {name=CCP model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {0.5 pF, sets the peak steering near 78% at typical} -390 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -280 300 0 0 {name=CCN model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {0.5 pF} -250 280 0 0 0.2 0.2 {}
 T {Pair and cascodes} -100 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 -460 0 0 {name=MCP l=0.13u w=480u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {wide for a low Vgs, leaves the pair its Vds} -20 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -460 0 0 {name=MCN l=0.13u w=480u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 -460 0 0 {name=MCP l=0.13u w=360u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide for a low Vgs, leaves the pair its Vds, 45 um fingers} -20 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -460 0 0 {name=MCN l=0.13u w=360u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MCP} 260 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 -300 0 0 {name=MINP l=0.13u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {peak steering near 87%} -20 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=MINN l=0.13u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 -300 0 0 {name=MINP l=0.15u w=115u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.15 um for less threshold than 0.13 um, which leaves MPG its headroom} -20 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=MINN l=0.15u w=115u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MINP} 260 -320 0 0 0.2 0.2 {}
 T {Cascode gate} -100 -140 0 0 0.3 0.3 {}
 T {CBOOT lifts CG with the common mode on S, so the pair keeps its Vds during a pulse. RSB damps this path at the common-mode resonance of the tank. Without it CG follows S at 4.4 GHz and the driver shows about -2 mS per side to the coils.} -100 -115 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -80 -40 0 0 {name=RCG w=0.5u l=5.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {about 3 k to VDD, 2.5 ns} -50 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 60 -40 0 0 {name=CBOOT model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-T {1.9 pF} 90 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 60 -40 0 0 {name=CBOOT model=cap_cmim w=25.4u l=25.4u m=2 spiceprefix=X}
+T {1.9 pF in two units} 90 -60 0 0 0.2 0.2 {}
 T {Output} -100 80 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -80 160 0 0 {name=R1 w=10u l=4.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {about 116, with the coil loss 100 diff} -50 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 60 160 0 0 {name=CTP model=cap_cmim w=20.7u l=20.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 60 160 0 0 {name=CTP model=cap_cmim w=21.8u l=21.8u m=1 spiceprefix=X}
 T {tank, about 1 pF per side with the drains} 90 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 160 0 0 {name=CTN model=cap_cmim w=20.7u l=20.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 160 0 0 {name=CTN model=cap_cmim w=21.8u l=21.8u m=1 spiceprefix=X}
 T {tank} 230 140 0 0 0.2 0.2 {}
 T {Wire loads} -100 260 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} -80 340 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}

@@ -51,6 +51,48 @@ An independent review of the first cut found that the bootstrap of the cascode g
 4. With the halved current and a 4.5 pF CCOMP the bias took 100 to 131 ns to settle after the ramp, since B slewed through CCOMP on about 40 uA while the start-up kick held A just under its final value. RZ now puts a zero near 110 MHz so CCOMP could return to 2.4 pF, MNDET is weak, and MPT and MPG run at twice the current.
 5. The tail spread over the crossings could not be narrowed, because rppd's 10% and about 11% of MNS's Vgs add whatever MNS's size or density. The nominal tail was raised instead, so the weakest crossing (ff, 85 C, 1.32 V, wcs) gives 6.58 mA.
 
+## qp_da, third cut: fingers, steering, headroom and the reference loop
+
+Magic extracts one device per finger, so the 308 MOS fingers of the second cut (128 in the tail, 48 in each cascode) would have made tx_prbs on the extracted core about three times slower. The third cut has 63, so the core has 124 MOS fingers against about 370, and tx_prbs would simulate 238 devices against the 164 schematic instances of the first cut. Scaled by device count from the first cut's 600 s at fast, that is an estimate of about 15 minutes, not a run. The tail and the bias mirrors are DC devices and take wide fingers (eight of 450 um in the tail). The pair and cascodes carry 4 GHz, so they keep fingers of 29 and 45 um, an even count each for interdigitation with dummies and a shared inner drain. The steering and headroom cases D2 and D3 were closed in the same pass, and the reference loop got its own bench. Figures marked scratch come from operating points of single devices or copies of the cell, run by hand.
+
+1. The kit's pMOS model loses current in fingers wider than about 14 um. At typ and L = 0.3 um a single 48 um finger carried 1.6 uA/um where 6 um fingers carry 13.3 uA/um (scratch). Every pMOS finger is now 12 um or less, which is why the mirror still needs 24 fingers.
+2. nMOS fingers carry more current per um the wider they are (at L = 1 um and typ, 38.7 uA/um in 10 um fingers against 52.8 uA/um in 300 um fingers, scratch). With the tail in eight fingers and MND unchanged, the tail rose from 8.56 to 12.5 mA (da_tail, typ), so MND was resized. MND is one 61 um finger against the tail's 450 um fingers, so the mirror ratio now rests on this width effect. Over the crossings the tail runs from 7.36 mA (ff, 85 C, 1.32 V, wcs) to 12.1 mA (ss, -20 C, 1.08 V, bcs), against 6.58 to 10.85 mA in the second cut.
+3. Steering (D2). At a fixed drive the steered share follows the tail current, which the Vgs/R reference moves by about 25% each way with rppd and with the Vgs of MNS. Fast devices with wcs resistors are the worst case, 97.7% at ff, -20 C, 1.32 V, wcs (da_tail). Three attempts were not kept:
+   - CCP and CCN from 19 to 15 um gave 91.6% there, and the swing at slow fell from 423 to 400 mV (da_tail).
+   - The tail at 9.5 mA with the new 4-finger pair gave 94.2%, since the wider pair fingers also raise the pair's gm.
+   - The tail at 10.4 mA with CCP at 16 um gave 87.8%, but the tail went 16 mV and MPG 48 mV out of saturation at ss, 85 C, 1.08 V, bcs.
+   The third cut runs the tail at 9.6 mA at typ with CCP at 18 um, and the worst crossing steers 87.7%. A larger tail is the useful lever, because it lowers the steered share and raises the swing at once. It costs about 1.2 mW at typ.
+4. Headroom (D3). The gate bias is VG = S + Vgs(pair), so at 1.08 V on ss MPG had only 0.10 to 0.12 V against a Vdsat of 0.13 to 0.18 V, and was 58 mV short at ss, 85 C, 1.08 V, bcs. Lowering the mirror's current density enough would cost about four times the pMOS width and fingers, so VG was lowered instead:
+   - A pair of 138u/0.18u lowered VG by 73 mV, but its gate load took the typical swing from 448 to 365 mV (da_tail). Not kept.
+   - A pair of 115u/0.15u has about 24 mV less threshold than 0.13 um, and its wider fingers give about 24 mV more. The larger gate loads the mixer, whose pass level fell from 191 to 174 mV at typ (mixer_pass). Kept.
+   - A tail of 3600u/0.5u in place of 2400u/1u lowers the knee at 12 mA and 85 C from 0.219 to 0.169 V (scratch), so S can sit at 0.17 to 0.22 V and take VG down with it. Kept.
+   da_tail now prints vds - vdsat of every biased device at the quiescent point and the least of them (sat_min_mv). The least over the crossings is 9.4 mV (MPG at ss, 85 C, 1.08 V, bcs). Rows driver_steering and driver_saturation hold both cases at the three corners.
+5. The shorter tail has less output resistance and couples more of S into TG, so the first pulse of a burst is now larger than the last by up to 0.46 dB (ff, -20 C, 1.32 V, wcs, da_tail), against 0.28 dB before. In the transmitter a pulse comes in every period, so only the first pulses after start-up see this.
+6. With less compression the envelope is narrower. tx_prbs gives 1.201 to 1.204 ns at typ (1.223 to 1.226 ns before) and 1.400 to 1.437 ns at slow (1.433 to 1.468 ns before). The least pulse is 442.5 mV at typ and 378.3 mV at slow (448 and 366 mV before), and power at typ is 14.7 mW.
+7. The reference loop's margin had only been taken on a flat copy. ref_loop now takes it on the netlisted cell with nothing cut, from test currents at B and E. The return path from E to B runs through MPR and MNS and is active, so the split that lobuf_loop uses (a reciprocal rest and one transconductance) does not hold here. Applied to this loop it gave a loop gain of the wrong sign. The element is instead the whole transadmittance from B to E, and the loop gain is -y12 y21 / (y11 y22). On the third cut this gives 84.6, 85.5 and 83.5 degrees at typ, slow and fast. As a scratch check, the loop broken at MNG's gate with a 1 GH inductor and a 1 F capacitor gave 85.2, 85.8 and 84.0 degrees, and with CCOMP shrunk to 6 fF ref_loop read -69, -75 and -58 degrees.
+8. CCOMP and CBOOT are larger than the 30 um cap_cmim that Magic's generator draws, so each is written as two units (m = 2).
+
+Crossings of the third cut, from `signoff sim` on the crossing corners with da_tail (drive estimate of the mixer) and ref_loop:
+
+| Corner | Tail (mA) | Steering (%) | Least vds - vdsat (mV) | Swing (mV) | Reference margin (deg) |
+|---|---|---|---|---|---|
+| tt, 27 C, 1.2 V | 9.56 | 77.8 | 52.6 (MTAIL) | 474 | 84.6 |
+| ss, -20 C, 1.08 V, wcs | 9.69 | 74.3 | 62.1 (MTAIL) | 465 | 85.5 |
+| ff, 85 C, 1.32 V, bcs | 9.48 | 74.6 | 31.5 (MTAIL) | 426 | 83.5 |
+| ss, 85 C, 1.08 V, wcs | 9.01 | 70.5 | 34.9 (MTAIL) | 398 | 90.4 |
+| ff, 85 C, 1.08 V, bcs | 9.40 | 71.6 | 16.7 (MTAIL) | 401 | 83.7 |
+| ff, -20 C, 1.32 V, bcs | 10.18 | 79.4 | 61.6 (MTAIL) | 508 | 77.2 |
+| fs, -20 C, 1.08 V, wcs | 8.46 | 82.9 | 48.1 (MTAIL) | 478 | 85.3 |
+| fs, 85 C, 1.08 V, wcs | 7.71 | 79.5 | 17.8 (MTAIL) | 401 | 89.0 |
+| sf, -20 C, 1.32 V, bcs | 11.74 | 74.4 | 82.7 (MTAIL) | 532 | 77.1 |
+| sf, 85 C, 1.32 V, bcs | 11.11 | 69.0 | 55.0 (MTAIL) | 449 | 83.5 |
+| ss, -20 C, 1.08 V, bcs | 12.10 | 63.6 | 27.7 (MPG) | 444 | 81.2 |
+| ss, 85 C, 1.08 V, bcs | 11.50 | 58.8 | 9.4 (MPG) | 381 | 85.7 |
+| ff, -20 C, 1.32 V, wcs | 8.10 | 87.7 | 56.7 (MTAIL) | 500 | 83.1 |
+| ff, 85 C, 1.32 V, wcs | 7.36 | 84.0 | 24.6 (MTAIL) | 413 | 89.5 |
+
+The steering and margins hold on da_tail's drive estimate. The transmitter benches were run at typ and slow only (and tx_s11 at the three corners), not at the crossings.
+
 ## qp_ps, qp_lobuf and qp_mixer
 
 1. ngspice stopped with "timestep too small" at the top corner of a trapezoidal IF pulse in mixer_pass at slow and fast, under gear integration. Trapezoidal integration and a 30 ps shift of the corner both ran, so the cause is numerical. The bench's IF pulse is now built from tanh edges, which have no breakpoints.
