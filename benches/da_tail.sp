@@ -35,20 +35,12 @@ rmn mn inn 200
 set num_threads=1
 
 * Saturation margin vds - vdsat of every device that carries the bias at the
-* quiescent point (vsat of the kit's PSP model, positive when saturated). The
-* diodes MPD, MND and MNR are saturated by construction and left out.
+* quiescent point (vsat of the kit's PSP model, positive when saturated), the
+* least over each device's fingers. The diodes MPD, MND and MNR are saturated
+* by construction and left out. benches/da_tail.sh writes the probe lines from
+* the netlist, since an extraction renumbers the devices one finger each.
 op
-let sat_mpr_mv = 1e3*@n.xdut.xmpr.nsg13_lv_pmos[vsat]
-let sat_mps_mv = 1e3*@n.xdut.xmps.nsg13_lv_pmos[vsat]
-let sat_mpt_mv = 1e3*@n.xdut.xmpt.nsg13_lv_pmos[vsat]
-let sat_mpg_mv = 1e3*@n.xdut.xmpg.nsg13_lv_pmos[vsat]
-let sat_mng_mv = 1e3*@n.xdut.xmng.nsg13_lv_nmos[vsat]
-let sat_mns_mv = 1e3*@n.xdut.xmns.nsg13_lv_nmos[vsat]
-let sat_mtail_mv = 1e3*@n.xdut.xmtail.nsg13_lv_nmos[vsat]
-let sat_minp_mv = 1e3*@n.xdut.xminp.nsg13_lv_nmos[vsat]
-let sat_minn_mv = 1e3*@n.xdut.xminn.nsg13_lv_nmos[vsat]
-let sat_mcp_mv = 1e3*@n.xdut.xmcp.nsg13_lv_nmos[vsat]
-let sat_mcn_mv = 1e3*@n.xdut.xmcn.nsg13_lv_nmos[vsat]
+* probes: margins
 compose margins values $&sat_mpr_mv $&sat_mps_mv $&sat_mpt_mv $&sat_mpg_mv $&sat_mng_mv $&sat_mns_mv $&sat_mtail_mv $&sat_minp_mv $&sat_minn_mv $&sat_mcp_mv $&sat_mcn_mv
 let sat_min_mv = vecmin(margins)
 echo "sat_mpr_mv = $&sat_mpr_mv"
@@ -65,7 +57,7 @@ echo "sat_mcn_mv = $&sat_mcn_mv"
 echo "sat_min_mv = $&sat_min_mv"
 
 save v(pp) v(pn) i(vsp) i(vsn) i(vdd)
-save @n.xdut.xminp.nsg13_lv_nmos[ids] @n.xdut.xminn.nsg13_lv_nmos[ids] @n.xdut.xmtail.nsg13_lv_nmos[ids]
+* probes: saves
 tran 2p 33n 0 2p
 
 * The pause before the burst is the operating point, and frame k starts at
@@ -81,8 +73,8 @@ meas tran coil_a avg icoil from=25n to=32.5n
 meas tran supply_a avg i(vdd) from=25n to=32.5n
 
 * steering from the channel currents, against the tail at the same instant
-let ipair = @n.xdut.xminp.nsg13_lv_nmos[ids]-@n.xdut.xminn.nsg13_lv_nmos[ids]
-let steer = abs(ipair)/@n.xdut.xmtail.nsg13_lv_nmos[ids]
+* probes: currents
+let steer = abs(id_minp - id_minn)/id_mtail
 meas tran steer_max max steer from=30n to=32.5n
 
 let tail_ma = 1e3*coil_a
