@@ -34,7 +34,7 @@ vmod mods 0 pwl(0 0 {tmode} 0 {tmode+tedge} {vdd})
 .option method=gear reltol=1e-4
 .tran 1p {tstop} 0 5p
 .save v(clk) v(rst_n) v(data) v(mode) v(op) v(on) v(outp) v(outn) v(lop) v(lon) v(vdd) i(vdd)
-+ v(xtx.pulse) v(xtx.out1) v(xtx.out2) v(xtx.loa) v(xtx.lob)
++ v(xtx.pulse) v(xtx.xcore.out1) v(xtx.xcore.out2) v(xtx.xcore.loa) v(xtx.xcore.lob)
 
 .control
 set num_threads=1
@@ -48,10 +48,10 @@ let rst = v(rst_n)
 let out = v(op) - v(on)
 let cm = (v(outp) + v(outn))/2
 let pulse = v(xtx.pulse)
-let out1 = v(xtx.out1)
-let out2 = v(xtx.out2)
-let loa = v(xtx.loa)
-let lob = v(xtx.lob)
+let out1 = v(xtx.xcore.out1)
+let out2 = v(xtx.xcore.out2)
+let loa = v(xtx.xcore.loa)
+let lob = v(xtx.xcore.lob)
 let idd = i(vdd)
 wrdata tx_prbs.dat clk rst data mode out cm pulse out1 out2 lop lon loa lob vdd idd
 .endc

@@ -38,8 +38,8 @@ vmod mods 0 0
 
 .option method=gear reltol=1e-4
 .tran 1p {tstop} 0 5p
-.save v(clk) v(rst_n) v(data) v(mode) v(op) v(on) v(lop) v(lon) v(xtx.pulse) v(xtx.out1) v(xtx.out2)
-+ v(xtx.loa) v(xtx.lob)
+.save v(clk) v(rst_n) v(data) v(mode) v(op) v(on) v(lop) v(lon) v(xtx.pulse) v(xtx.xcore.out1) v(xtx.xcore.out2)
++ v(xtx.xcore.loa) v(xtx.xcore.lob)
 
 .control
 set num_threads=1
@@ -50,10 +50,10 @@ run
 let rst = v(rst_n)
 let out = v(op) - v(on)
 let pulse = v(xtx.pulse)
-let out1 = v(xtx.out1)
-let out2 = v(xtx.out2)
-let loa = v(xtx.loa)
-let lob = v(xtx.lob)
+let out1 = v(xtx.xcore.out1)
+let out2 = v(xtx.xcore.out2)
+let loa = v(xtx.xcore.loa)
+let lob = v(xtx.xcore.lob)
 wrdata tx_sym.dat clk rst data mode out pulse out1 out2 lop lon loa lob
 .endc
 .end

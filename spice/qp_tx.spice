@@ -22,11 +22,7 @@ xbdrt drt drt_l VDD VSS sg13g2_buf_2
 
 * blocks
 xpg VDD VSS CLK VCTRL pulse qp_pg
-xps VDD VSS drt LOP LON out1 out2 qp_ps
-xlba VDD VSS out1 loa qp_lobuf
-xlbb VDD VSS out2 lob qp_lobuf
-xmix VDD VSS loa lob pulse VSS rfp rfn qp_mixer
-xda VDD VSS rfp rfn OUTP OUTN qp_da
+xcore VDD VSS drt LOP LON pulse OUTP OUTN qp_core
 
 * tank inductors, 1.5 nH with 3.77 ohm (unloaded Q of 10 at 4 GHz)
 ltankp VDD tankp 1.5n
@@ -34,16 +30,10 @@ rtankp tankp OUTP 3.77
 ltankn VDD tankn 1.5n
 rtankn tankn OUTN 3.77
 
-* estimated wire loads between blocks
+* estimated wire loads outside the drawn core
 xwclk CLK VSS cparasitic c=6f
 xwdrt drt VSS cparasitic c=5f
-xwout1 out1 VSS cparasitic c=4f
-xwout2 out2 VSS cparasitic c=4f
-xwloa loa VSS cparasitic c=8f
-xwlob lob VSS cparasitic c=8f
 xwpulse pulse VSS cparasitic c=8f
-xwrfp rfp VSS cparasitic c=6f
-xwrfn rfn VSS cparasitic c=6f
 xwoutp OUTP VSS cparasitic c=15f
 xwoutn OUTN VSS cparasitic c=15f
 
