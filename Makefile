@@ -13,8 +13,8 @@ CORNERS := typ slow fast
 JOBS ?= $(shell nproc)
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := qp_ps qp_lobuf qp_mixer
-LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+DRAWN := qp_ps qp_lobuf qp_mixer qp_da
+LAYOUTS := $(DRAWN:%=build/layout/%.gds) build/layout/qp_core.gds
 
 .PHONY: all netlist rtl venv gds test typ corners mc crossings plots layout model psd flow clean
 
@@ -31,7 +31,7 @@ build/netlist/%.spice: cells/%.sch
 # drawn cells, one Magic run for each; Magic leaves EXTBlock out of rppd, so KLayout adds it
 gds: $(LAYOUTS)
 
-build/layout/%.gds: layout/core.tcl $(DRAWN:%=layout/%.tcl) layout/extblock.py
+build/layout/%.gds: layout/core.tcl $(DRAWN:%=layout/%.tcl) layout/qp_core.tcl layout/extblock.py
 	@mkdir -p build/layout
 	cd build/layout && LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; tail -20 build/layout/$*.log; exit 1; }

@@ -79,14 +79,6 @@ C {sg13g2_pr/cap_cmim.sym} 60 160 0 0 {name=CTP model=cap_cmim w=21.8u l=21.8u m
 T {tank, about 1 pF per side with the drains} 90 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 160 0 0 {name=CTN model=cap_cmim w=21.8u l=21.8u m=1 spiceprefix=X}
 T {tank} 230 140 0 0 0.2 0.2 {}
-T {Wire loads} -100 260 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -80 340 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -10 340 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 60 340 0 0 {name=CW3 model=cparasitic C=40f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 130 340 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 200 340 0 0 {name=CW5 model=cparasitic C=30f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 270 340 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 340 340 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} -1160 -490 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -1200 -460 0 0 {name=l2 lab=E}
 C {lab_pin.sym} -1160 -430 0 1 {name=l3 lab=E}
@@ -181,20 +173,6 @@ C {lab_pin.sym} 60 130 0 1 {name=l91 lab=OUTP}
 C {lab_pin.sym} 60 190 0 1 {name=l92 lab=VSS}
 C {lab_pin.sym} 200 130 0 1 {name=l93 lab=OUTN}
 C {lab_pin.sym} 200 190 0 1 {name=l94 lab=VSS}
-C {lab_pin.sym} -80 310 0 1 {name=l95 lab=OUTP}
-C {lab_pin.sym} -80 370 0 1 {name=l96 lab=VSS}
-C {lab_pin.sym} -10 310 0 1 {name=l97 lab=OUTN}
-C {lab_pin.sym} -10 370 0 1 {name=l98 lab=VSS}
-C {lab_pin.sym} 60 310 0 1 {name=l99 lab=S}
-C {lab_pin.sym} 60 370 0 1 {name=l100 lab=VSS}
-C {lab_pin.sym} 130 310 0 1 {name=l101 lab=CG}
-C {lab_pin.sym} 130 370 0 1 {name=l102 lab=VSS}
-C {lab_pin.sym} 200 310 0 1 {name=l103 lab=TG}
-C {lab_pin.sym} 200 370 0 1 {name=l104 lab=VSS}
-C {lab_pin.sym} 270 310 0 1 {name=l105 lab=GP}
-C {lab_pin.sym} 270 370 0 1 {name=l106 lab=VSS}
-C {lab_pin.sym} 340 310 0 1 {name=l107 lab=GN}
-C {lab_pin.sym} 340 370 0 1 {name=l108 lab=VSS}
 C {lab_pin.sym} 200 -70 0 1 {name=l109 lab=BOOT}
 C {lab_pin.sym} 200 -10 0 1 {name=l110 lab=CG}
 C {sg13g2_pr/rppd.sym} 200 -40 0 0 {name=RSB w=2u l=2.2u model=rppd body=VSS spiceprefix=X b=0 m=1}

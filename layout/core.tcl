@@ -100,8 +100,8 @@ proc pmos {instance x y width fingers {gate bottom} args} {
 
 # rppd bodies are vertical with their terminals at y +- (l/2 + 0.24) on via1
 # and metal2. The contact bar is off, since the kit's bar fails CntB.h1.
-proc rppd {instance x y length {orient {}}} {
-    set cell [magic::gencell_makecell sg13g2::rppd w 0.5 l $length bar 0 guard 0]
+proc rppd {instance x y length {orient {}} {width 0.5}} {
+    set cell [magic::gencell_makecell sg13g2::rppd w $width l $length bar 0 guard 0]
     place $cell $instance $x $y $orient
 }
 
@@ -113,7 +113,7 @@ proc cmim {instance x y side} {
 }
 
 # Leaves
-foreach leaf {qp_ps qp_lobuf qp_mixer} {
+foreach leaf {qp_ps qp_lobuf qp_mixer qp_da qp_core} {
     source [file join $layout_dir $leaf.tcl]
 }
 
