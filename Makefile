@@ -93,7 +93,18 @@ plots:
 	@test -s build/signoff/quoin_pulse/spec/tx_prbs/typ/tx_prbs.dat || { echo "make plots: run make test first"; exit 1; }
 	cd python && ../$(PYTHON) -m quoin_pulse.plots ../build/signoff/quoin_pulse/spec/tx_prbs/typ ../doc/plots/pulses_typ.png
 
-layout model psd flow:
+# the drawn core: GDS, then DRC, LVS, extraction and core_pulse on the
+# extraction, then the plot of the core
+PLOT_LAYOUT = klayout -zz -r layout/plot_layout.py -rd gds=build/layout/qp_core.gds -rd png=doc/plots/core_layout.png
+
+layout: all gds
+	signoff run -j $(JOBS) signoff/qp_core.toml
+	$(PLOT_LAYOUT)
+
+doc/plots/core_layout.png: build/layout/qp_core.gds layout/plot_layout.py
+	$(PLOT_LAYOUT)
+
+model psd flow:
 	@echo "make $@: not built yet; it is listed in signoff/pending"
 	@exit 1
 

@@ -17,12 +17,12 @@ proc ax {offset} {
 # The tail is turned so that its eight 450 um fingers run along the bottom of
 # the cell. Strips lie at y_tail + (i - 4) * 0.88, VSS on the even strips and S
 # on the odd ones. Metal3 bars cross the strips every 15 um, S and VSS in turn,
-# so no point of a strip is more than 7.5 um from its bar.
+# so no point of a strip is more than 7.5 um from its bar. The strips carry
+# metal1 only, because metal2 along them doubled the wiring from S to VSS.
 set y_tail 8.1
 set y_mnd 3.0
 set y_tg 1.8
 set y_sbus 12.6
-set tail_half 225.0
 set pitch_tail 0.88
 
 rect metal1 2 0 [expr {$width - 2}] 1.2
@@ -172,7 +172,6 @@ foreach {offset fingers name} $islands {
     set first [expr {$xc + (1 - $half + 0.5) * $pitch_cas}]
     set last [expr {$xc + ($fingers - 2 - $half + 0.5) * $pitch_cas}]
     rect metal1 [expr {$first - 0.13}] [expr {$y_cas_top + 0.14}] [expr {$last + 0.13}] [expr {$y_cas_top + 0.3}]
-    dict set cas_centre $name $xc
 }
 set y_cg [expr {$y_cas_top + 0.7}]
 set y_outn [expr {$y_cg + 0.8}]
@@ -268,7 +267,6 @@ foreach side {-1 1} {
         [expr {max($x_gate, $xc + $inner * 8.0) + 0.85}] [expr {$y_cc + 0.85}]
     set x_riser [ax [expr {$side * 10.5}]]
     wire metal3 0.3 $x_gate $y_cc $x_riser $y_cc
-    dict set gate_riser $side $x_riser
 
     # tank capacitor: output on the inner tab, VSS up to the top rail
     cmim XCT[expr {$side < 0 ? "P" : "N"}] $xc $y_ct 21.8

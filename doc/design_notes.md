@@ -106,13 +106,17 @@ The steering and margins hold on da_tail's drive estimate. The transmitter bench
 
 ## Layout
 
-The leaves qp_ps, qp_lobuf and qp_mixer are drawn by layout/core.tcl in Magic, one cell each, from the kit's device generators and a few painting helpers. `make gds` runs Magic once for each cell and writes build/layout/CELL.gds, then layout/extblock.py adds the EXTBlock layer that Magic leaves out of rppd. signoff/qp_core.toml checks them against their netlisted schematics. qp_da and the wiring of qp_core are not drawn yet, so both stand in that configuration with no layout.
+The four leaves and qp_core are drawn by layout/core.tcl in Magic, from the kit's device generators and a few painting helpers, with one file for each cell (layout/CELL.tcl). `make gds` runs Magic once for each cell and writes build/layout/CELL.gds, then layout/extblock.py adds the EXTBlock layer that Magic leaves out of rppd. qp_core.gds holds the four leaves as subcells. signoff/qp_core.toml checks the five cells against their netlisted schematics and spice/qp_core.spice, and runs core_pulse on the extracted core. `make layout` builds the GDS, makes that whole run and draws doc/plots/core_layout.png with layout/plot_layout.py.
 
 | Cell | Size | MOS fingers drawn | Extracted devices |
 |---|---|---|---|
 | qp_lobuf | 14.2 x 31.8 um | 12 | 12 MOS, 1 cap_cmim, 1 rppd |
 | qp_mixer | 47.0 x 41.8 um | 9 | 9 MOS, 4 cap_cmim, 13 rppd |
 | qp_ps | 22.0 x 33.15 um | 29 | 29 MOS, 4 rppd |
+| qp_da | 456.0 x 112.5 um | 73, of which 10 dummies | 73 MOS, 9 cap_cmim, 8 rppd |
+| qp_core | 456.0 x 240.5 um | 135 | 135 MOS, 15 cap_cmim, 27 rppd |
+
+![qp_core as drawn, from build/layout/qp_core.gds](plots/core_layout.png)
 
 qp_lobuf has its input capacitor on top and the three inverters in a row below it, VSS along the bottom and VDD along the top on metal1. IN is on metal4 at the top edge and OUT on metal2 at the right edge, so qp_core can place a mirrored copy for LOB. Every two-finger device uses its shared middle strip as the drain.
 
@@ -120,7 +124,7 @@ In qp_mixer the four switches are one row of eight 3 um fingers, gated A1 B2 A2 
 
 qp_ps has the driver in a row at the bottom and the transmission gates above it, one pMOS and one nMOS of four fingers on each side of the axis, with strips LOP OUT1 LON OUT1 LOP on the left and their mirror image on the right. The LO pin bias resistors stand at the sides. MTN was changed from one finger to two (still 4 um), so that its strips line up with those of MTP.
 
-The three schematics lost their estimated wire loads. Until signoff/quoin_pulse.toml carries the layout keys, its benches simulate these leaves with no wiring at all.
+The four leaf schematics have lost their estimated wire loads (qp_da's XCW1 to XCW7 went with its layout). signoff/quoin_pulse.toml carries layout keys for qp_ps, qp_lobuf and qp_mixer only, so until qp_da and qp_core get theirs the transmitter benches simulate the driver with no wiring and leave out the wiring between the blocks.
 
 ### Extracted leaves against the schematics
 
@@ -141,6 +145,82 @@ Each bench was run once with `signoff sim` on a scratch copy of signoff/quoin_pu
 
 flip_ns counts whole LO edges, so it moves in steps. Magic extracts one device per finger, which takes the three leaves in ps_skew from 37 MOS instances to 62. With the coupling capacitors of the extraction, ps_skew at typ took 97 s of CPU time against 67 s, and mixer_pass 96 s against 58 s.
 
+### qp_da
+
+The tail sets the floorplan. Its eight fingers of 450 um lie along the bottom of the cell, turned so that the strips run across it, with MND (one 61 um finger) under it on the axis and the TG bus below both. TG reaches the tail's gates at both ends. The strips are metal1 only, and metal3 bars cross them every 15 um, S and VSS in turn, so no point of a strip is more than 7.5 um from its bar. The S bars join on a metal4 bus above the tail and the VSS bars run down to the rail at the bottom edge.
+
+The pair and the cascodes stand on the axis above the middle of the tail. The pair is one row of ten 28.75 um fingers with the gates below: a dummy, MINP twice, MINN four times, MINP twice and a dummy, so both devices have their centroid on the axis. The cascodes are three islands of 45 um fingers, four of MCP on each side and eight of MCN in the middle, with a dummy at both ends of each island. Every dummy has gate, source and drain on one net (S in the pair, the island's source in the cascodes), and LVS drops it. R1 lies across the axis above the cascodes, between the OUTP and OUTN buses.
+
+Each side has one column of capacitors: CBOOT at the bottom with its bottom plate on the S bus, the input coupling capacitor in the middle and the tank capacitor at the top. The two columns are mirror images. INN, CCN and CTP are on the left and INP, CCP and CTN on the right, because the RF pair crosses once on its way down from the mixer. RBN and RBP stand in the channels between the columns and the cascodes with VG coming down from the top, and substrate ties run up both channels. RSB and RCG stand left and right of R1 and reach CG on metal4 at the same offsets, and BOOT comes up to RSB on metal4 along the axis. OUTP and OUTN are the TopMetal1 top plates of CTP and CTN.
+
+The bias reference is on the left. The pMOS mirror is one row of 24 fingers of 12 um with a dummy at each end, draining in the order VG TG E A B VG TG B A E TG VG so that every output keeps its centroid near the middle of the row. MNG, MNS, MNDET and MNKICK stand in a row below it with their own tap, RREF right of the mirror, CCOMP in two units below the row, and MPU in its own well above the VDD rail. CVG, MNR and RX are on the right. TG goes down to its bus on metal5.
+
+The extraction gives 1166 fF of wiring in qp_da. S carries the largest part, 240 fF to VSS and 81 fF to TG, most of it between the side walls of the 450 um strips. OUTN has 73.3 fF to YP and OUTP 68.2 fF to YN, the cascodes' own drain-to-source wiring. The 5 fF between them comes from the metal2 that the generator puts on the outer dummy strips, which all four OUTN strips face and only two of the OUTP strips. In all OUTP has 82.4 fF and OUTN 87.8 fF (in qp_core), against about 0.7 pF of tank capacitor on each.
+
+### qp_core
+
+qp_core places the driver along the bottom, the mixer above the driver's axis, the two LO buffers above the mixer as mirror images about the axis (xlba is flipped, so that both outputs face outward) and the phase selector on top. OUT1 and OUT2 go down from the phase selector on metal5 to the buffer inputs. LOA and LOB leave the outer edges of the buffers on TopMetal1, run down outside the mixer and enter its LO pins at the sides. D comes in from the left under the phase selector. PULSE comes in from the left into the mixer's IFP over 16.6 um, between VSS shields on metal3 and under a VSS plate on metal4, and LOA comes no closer than 16.5 um above it. IFN is tied to VSS on the mixer's ring. A VDD and a VSS strap on metal3 right of the mixer take the rails of every leaf.
+
+RFP and RFN leave the mixer 2.6 um left and right of the axis. They cross once, RFP on metal4 over RFN on metal3, and then run out on metal4 arms to INP on the right and INN on the left. Each net is 54.5 um long, half of it on each side of the axis. VSS shields on metal4 flank the pair from the mixer down to the arms, one more runs between the two nets down to the crossing, and one runs above each arm.
+
+The nets that the transmitter benches probe inside the core are labelled on metal in qp_core's top cell, with the names that the matched extraction gives them, so that they keep these names when a layout fault breaks the match:
+
+| Nets | Names in build/extracted/qp_core.spice |
+|---|---|
+| core nets | out1, out2, loa, lob, rfp, rfn |
+| LO buffer inputs | xlba_g, xlbb_g |
+| mixer gates and replica | xmix_ga1, xmix_ga2, xmix_gb1, xmix_gb2, xmix_bias |
+| driver | xda_gp, xda_gn, xda_s, xda_tg, xda_cg, xda_vg, xda_e, xda_a |
+
+`signoff extract signoff/qp_core.toml qp_core` gives 135 MOS (the 125 fingers of the schematic and the driver's 10 dummies), 15 cap_cmim and 27 rppd, and the run gives qp_core.wiring_fF = 1422 fF. The extraction lists no capacitor at all between LOA or LOB and any of RFP, RFN, OUTP and OUTN. Its smallest listed capacitor is 0.006 fF. The LO reaches the RF nets only inside the mixer, through its gates:
+
+| Net | LOA, LOB | A gates | B gates |
+|---|---|---|---|
+| RFP | none | 0.091 fF | 0.096 fF |
+| RFN | none | 0.083 fF | 0.069 fF |
+| OUTP, OUTN | none | none | none |
+
+These are the mixer's own figures and did not move in qp_core. RFP and RFN have 1.32 and 1.35 fF to PULSE, also inside the mixer, and OUTN has 0.083 fF to RFP, as OUTP has to RFN.
+
+core_pulse on the extracted core, from `signoff run signoff/qp_core.toml` (the run that `make layout` makes, with `-j 2`):
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| errors (core_function, at most 0) | 0 | 0 | 0 |
+| residual_lo_db (core_residual_lo, at least 35 dB) | 40.57 | 38.91 | 39.93 |
+| vpp_min_mv | 483.4 | 411.0 | 442.2 |
+| width_ns | 1.298 to 1.302 | 1.296 to 1.352 | 1.275 to 1.278 |
+| correlation | 0.99977 | 0.97546 | 0.99979 |
+| cm_gap_mv | 8.0 | 23.6 | 9.6 |
+
+core_pulse took 35.6 s of CPU time at typ (`signoff sim signoff/qp_core.toml core_pulse --corner typ`, user time of the whole command). As a scratch comparison, the same bench at slow on the configuration as it stood before qp_core was drawn (the three extracted leaves, qp_da's schematic with its wire estimates, ideal wires between the blocks) stopped in the measurement: the envelope in the gap after the first pulse was 5.6% of its peak, above the 5% that the width needs.
+
+### Extracted driver against the schematic
+
+Each bench was run once at typ with `signoff sim`, on a scratch copy of signoff/quoin_pulse.toml that adds qp_da's layout key and on one that takes qp_da's schematic with its wire estimates as it stood before this cut.
+
+| Figure | Bench | Schematic | Extracted |
+|---|---|---|---|
+| cm_g_ms | da_cm | 4.74 | 6.38 |
+| cm_tau_ns | da_cm | 0.452 | 0.356 |
+| cm_g_ms, cm_tau_ns at -20 C | da_cm | 4.77, 0.452 | 6.31, 0.364 |
+| cm_f_ghz | da_cm | 3.98 | 3.72 |
+| pm_deg | ref_loop | 84.6 | 78.9 |
+| loop_gain_db | ref_loop | 30.98 | 30.98 |
+| s11_max_db | da_s11 | -15.81 | -15.64 |
+| f0_ghz | da_s11 | 4.00 | 3.94 |
+| tail_ma | da_tail, scratch copy | 9.56 | 9.55 |
+| first_mv, last_mv | da_tail, scratch copy | 488.6, 474.0 | 481.9, 465.4 |
+| idd_ma | da_tail, scratch copy | 9.97 | 9.96 |
+
+da_tail itself stops on the extraction. ngspice reports "no such device or model name n.xdut.xmpr.nsg13_lv_pmos" and ten more, because the deck reads vsat and ids by instance name and the extraction numbers the devices X0, X1 and so on, so its rows tail_current, driver_steering and driver_saturation are not measured. The last three rows of the table come from a scratch copy of the deck without those reads, so steering and saturation margins were not taken on the extraction. The wiring on S lowered the common-mode resonance from 3.98 to 3.72 GHz and damped it more, the reference loop lost 5.7 degrees of phase margin, and the swing fell by 1.8%.
+
+### Planted layout fault
+
+tests/faults/rf_cross_via.patch leaves out the via that takes RFN back up to metal4 after its crossing under RFP, so the mixer's RFN ends on metal3 and the driver's INN arm floats. signoff/qp_core.toml plants it with `make gds` and expects LVS to fail, and `signoff run signoff/qp_core.toml --only faults` reported it "caught by lvs:qp_core: 45 nets in the layout, 44 in the schematic". Under the fault the label rfn stays on the INN arm, so a bench that probes rfn still finds it.
+
+A fault that swaps RFP and RFN between the mixer and the driver would turn every pulse and the data-weighted mean pulse together, so by the definition of errors only the check against the phase selector's outputs is left, and it looks upstream of the mixer. Only LVS would see that swap. This follows from the definition and was not run.
+
 ### Failures met while drawing
 
 1. After a device generator runs, Magic's box stays in the device cell, so the next getcell and identify failed with "The box is in cell ...". The place helper now sets the box afresh with `box values` before each getcell. getcell also refuses an orientation of 0, so none is passed for an unturned cell.
@@ -158,8 +238,18 @@ flip_ns counts whole LO edges, so it moves in steps. Magic extracts one device p
 13. The LO joins of qp_ps first ran 0.8 um beside the output joins for 12 um. The extraction gave LOP 6.9 fF to OUT1 against 5.5 fF from LON, and LON 7.3 fF to OUT2 against 5.1 fF from LOP, so the symbol of D = 0 saw more of the unselected LO than that of D = 1. The joins were moved 2 um away and the LO buses now run past both output segments, which gives 6.06 and 5.94 fF on OUT1 and 6.36 and 5.65 fF on OUT2.
 14. With the generator's default of drains on the outer strips, ps_skew at slow gave a duty cycle of 40.7 % and 38.8 % on LOA and LOB against 48.0 % and 47.3 % on the schematic, since each output carried two end strips of drain. The inverters in qp_lobuf and qp_ps now drain on the shared middle strip, which gives 46.5 % and 46.1 %. The SB feeder then had to be narrowed to 0.2 um to keep 0.21 um from a strip via in the gates above (M2.b, seen only by the kit's deck).
 
+15. The YN via on the cascodes' source collector stood 0.15 um from a source strip's extension above a 0.3 um collector (M1.b). The collectors are 0.4 um tall.
+16. The pair and the cascodes were up to about 90 um from the only substrate tie, along the bottom edge (LU.b, 20 um). Tie strips now run up both channels beside them, tied down to the tail's top VSS strip.
+17. The strips of MPU and MNDET, on 0.3 um of diffusion, were under the metal1 area rule (M1.d, 0.09 um2). Each got a piece of metal1 over its strip.
+18. Metal1 notches at MPU's source against its tap and at MNR's gate stub, 0.17 um from its strips, and a metal2 notch at the end of the VG bus against its riser were closed by merging the shapes.
+19. LVS found seven pMOS against six, because the mirror's end dummies had their gates on E with the active fingers and only their source and drain on VDD. A dummy is dropped only with all its terminals on one net, so the mirror's gates are now joined on a bar over the 24 active pads, and the dummies' gates go to their VDD end strips.
+20. With metal2 on every strip of the tail, as the generator draws strips with vias, the extraction gave S 493 fF to VSS. The tail's strips are metal1 only now and the bars take them on stacked vias from metal1, which gives 240 fF.
+21. In qp_core, D missed the phase selector's input by 8 um (LVS: port D lacked its two gates), because its x was taken from the selector's axis instead of its origin.
+
 Magic's own DRC flags TopMetal1 that leaves a capacitor's top plate as within 0.6 um of the MIM (MIM.e), although that metal is the plate's own net. The kit's KLayout deck, which signoff uses, passes it.
 
-### Still to come
+### Open points
 
-qp_da is being re-fingered and is not drawn. qp_core will place the leaves with the two LO buffers mirrored about the axis, and its configuration needs one row on qp_core alone, which is not written yet, so signoff/qp_core.toml fails its spec check until then.
+- signoff/quoin_pulse.toml has no layout keys for qp_da and qp_core yet, so the transmitter benches and the driver's block benches still simulate qp_da's schematic, now without wire estimates.
+- da_tail reads device currents and saturation margins by instance name and stops on an extracted qp_da.
+- core_pulse has run at the three locked corners only, not at the crossings.
