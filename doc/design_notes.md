@@ -253,3 +253,4 @@ Magic's own DRC flags TopMetal1 that leaves a capacitor's top plate as within 0.
 - signoff/quoin_pulse.toml has no layout keys for qp_da and qp_core yet, so the transmitter benches and the driver's block benches still simulate qp_da's schematic, now without wire estimates.
 - da_tail reads device currents and saturation margins by instance name and stops on an extracted qp_da.
 - core_pulse has run at the three locked corners only, not at the crossings.
+- At slow the extracted core's correlation in core_pulse is 0.9755 against 0.9998 at typ and fast, and its pulse widths spread over 1.296 to 1.352 ns against 4 ps at typ. core_pulse judges no row on either, and the cause was not looked into.
