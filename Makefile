@@ -13,8 +13,8 @@ CORNERS := typ slow fast
 JOBS ?= $(shell nproc)
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := qp_ps qp_lobuf qp_mixer
-LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+DRAWN := qp_ps qp_lobuf qp_mixer qp_da
+LAYOUTS := $(DRAWN:%=build/layout/%.gds) build/layout/qp_core.gds
 
 .PHONY: all netlist rtl venv gds test typ corners mc crossings plots layout model psd flow clean
 
@@ -31,7 +31,7 @@ build/netlist/%.spice: cells/%.sch
 # drawn cells, one Magic run for each; Magic leaves EXTBlock out of rppd, so KLayout adds it
 gds: $(LAYOUTS)
 
-build/layout/%.gds: layout/core.tcl $(DRAWN:%=layout/%.tcl) layout/extblock.py
+build/layout/%.gds: layout/core.tcl $(DRAWN:%=layout/%.tcl) layout/qp_core.tcl layout/extblock.py
 	@mkdir -p build/layout
 	cd build/layout && LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; tail -20 build/layout/$*.log; exit 1; }
@@ -93,7 +93,18 @@ plots:
 	@test -s build/signoff/quoin_pulse/spec/tx_prbs/typ/tx_prbs.dat || { echo "make plots: run make test first"; exit 1; }
 	cd python && ../$(PYTHON) -m quoin_pulse.plots ../build/signoff/quoin_pulse/spec/tx_prbs/typ ../doc/plots/pulses_typ.png
 
-layout model psd flow:
+# the drawn core: GDS, then DRC, LVS, extraction and core_pulse on the
+# extraction, then the plot of the core
+PLOT_LAYOUT = klayout -zz -r layout/plot_layout.py -rd gds=build/layout/qp_core.gds -rd png=doc/plots/core_layout.png
+
+layout: all gds
+	signoff run -j $(JOBS) signoff/qp_core.toml
+	$(PLOT_LAYOUT)
+
+doc/plots/core_layout.png: build/layout/qp_core.gds layout/plot_layout.py
+	$(PLOT_LAYOUT)
+
+model psd flow:
 	@echo "make $@: not built yet; it is listed in signoff/pending"
 	@exit 1
 
