@@ -16,7 +16,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := qp_ps qp_lobuf qp_mixer qp_da
 LAYOUTS := $(DRAWN:%=build/layout/%.gds) build/layout/qp_core.gds
 
-.PHONY: all netlist rtl venv gds test typ corners mc crossings plots layout model psd flow clean
+.PHONY: all netlist rtl venv gds merged test typ corners mc crossings plots layout model psd flow clean
 
 all: netlist rtl venv
 
@@ -36,6 +36,17 @@ build/layout/%.gds: layout/core.tcl $(DRAWN:%=layout/%.tcl) layout/qp_core.tcl l
 	cd build/layout && LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; tail -20 build/layout/$*.log; exit 1; }
 	klayout -b -r layout/extblock.py -rd files=$@
+
+# Finger-merged extractions, which the transistor benches simulate: Magic's
+# extraction from signoff, then parallel fingers joined into one device each
+MERGED := $(DRAWN:%=build/merged/%.spice) build/merged/qp_core.spice
+
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds python/quoin_pulse/merge.py $(NETLISTS) spice/qp_core.spice | venv
+	@mkdir -p build/merged
+	signoff extract signoff/qp_core.toml $*
+	PYTHONPATH=python $(PYTHON) -m quoin_pulse.merge build/extracted/$*.spice $@
 
 # logic for d_cosim
 rtl: build/rtl/qp_logic.vvp
