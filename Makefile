@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds) build/layout/qp_core.gds
 
 .PHONY: all netlist rtl venv gds merged test typ corners mc crossings plots layout model psd flow clean
 
-all: netlist rtl venv
+all: netlist rtl venv gds merged
 
 # xschem leaves to SPICE
 netlist: $(NETLISTS)
@@ -63,7 +63,7 @@ build/venv/.done: python/requirements.txt
 	touch $@
 
 # the project's test command; signoff/qp_core.toml judges the drawn cells
-test: all gds
+test: all
 	cd python && ../$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
@@ -104,12 +104,13 @@ plots:
 	@test -s build/signoff/quoin_pulse/spec/tx_prbs/typ/tx_prbs.dat || { echo "make plots: run make test first"; exit 1; }
 	cd python && ../$(PYTHON) -m quoin_pulse.plots ../build/signoff/quoin_pulse/spec/tx_prbs/typ ../doc/plots/pulses_typ.png
 
-# the drawn core: GDS, then DRC, LVS, extraction and core_pulse on the
-# extraction, then the plot of the core
+# the drawn core: GDS, then DRC, LVS, extraction and core_pulse on the extraction,
+# then the transmitter benches at typical on the merged extraction, and the plot
 PLOT_LAYOUT = klayout -zz -r layout/plot_layout.py -rd gds=build/layout/qp_core.gds -rd png=doc/plots/core_layout.png
 
-layout: all gds
+layout: all
 	signoff run -j $(JOBS) signoff/qp_core.toml
+	signoff sim -j $(JOBS) $(CONFIG) tx_prbs tx_s11 tx_sym --corner typ --samples 10
 	$(PLOT_LAYOUT)
 
 doc/plots/core_layout.png: build/layout/qp_core.gds layout/plot_layout.py
