@@ -31,6 +31,71 @@ The first cut met its targets into an estimated load of 80 fF and 1.5 kohm. In t
 10. The sink came about 40% later at slow. Its delay moved onto a falling ramp, with a wider reset and a stronger clamp path.
 11. The bias nodes PD and VBP settle in 20 to 40 ns, so readings at 5 ns were wrong. The bench measures at 40 ns.
 
+## qp_pg, third cut: a centred pulse and a held delta
+
+The second cut's envelope sat at 1.22 ns, near the 1.1 ns floor, and its delta left 0.75 to 1.1 ns wherever process and the rppd corner moved apart (review case P1). Its starving current was (VGS - VCTRL)/R3 plus a share of I0, so it followed the rppd corner through both terms and the process through the first, and the current subtraction tripled its mismatch (P2).
+
+In the third cut I0 is VCTRL times the sum of two conductances: R1 (60 kohm) and CSC (42 fF of cap_cmim switched at the 400 MHz clock between NS and ground on two non-overlapping phases). Each carries half of I0. In every corner that the project runs, the rppd and cap_cmim corners move together, so R1 loses about 9% where CSC gains 10%, and I0 holds within 1% over the passive corners (10.76, 10.84 and 10.81 uA at tt, 27 C and 1.2 V with typical, bcs and wcs passives, from a scratch run of qp_pg alone). Nothing is subtracted. The slow branch is one ramp: A switches a starver (MNC3, on its own 2 um long diode VBS) that discharges S3 from VDD at a constant current, and the NAND of A and S3 makes the NOR pulse. The starver sits between S3 and its switch, so S3 starts from VDD without charge sharing and ramps linearly. The front delay is two ramps starved on both edges, each squared by an inverter. The output source is enabled by one gate, NBB = not(A S3 + E1), where E1 is a short starved ramp that holds the source on about 0.15 ns past the NOR pulse. A second ramp, K1, delays the current-limited sink after the source turns off, and the clamp follows the sink.
+
+VCTRL stays at 0.3 V. A higher VCTRL still lengthens the pulse. VCTRL now takes only MD's quarter of I0 (about 3 uA at typ with the clock running, 1.4 uA without it), against about 14 uA before. With the clock stopped, CSC carries nothing and I0 falls to the R1 half, so delta and the width depend on a running clock. At 500 MHz CSC carries 25% more and the envelope narrows to 1.24 ns at typ.
+
+Figures of the third cut (signoff sim on the netlisted schematic):
+
+| Figure | typ | slow | fast | Run |
+|---|---|---|---|---|
+| delta_ns | 0.898 | 0.874 | 0.895 | pg_timing |
+| PULSE width_ns | 1.332 | 1.411 | 1.279 | pg_timing |
+| rise_ns, fall_ns | 0.436, 0.336 | 0.506, 0.436 | 0.407, 0.281 | pg_timing |
+| peak_mv | 408 | 389 | 459 | pg_timing |
+| idd_ma | 0.579 | 0.509 | 0.668 | pg_timing |
+| envelope width_ns | 1.363 to 1.367 | 1.493 to 1.540 | 1.270 to 1.281 | tx_prbs |
+| flip_trail_ns, least | 0.604 | 0.420 | 0.657 | tx_prbs |
+| flip_lead_ns, least | 0.482 | 0.555 | 0.494 | tx_prbs |
+| vpp_min_mv | 455 | 397 | 469 | tx_prbs |
+| residual_lo_db | 50.6 | 42.1 | 51.7 | tx_prbs |
+| power_mw | 13.55 | 11.39 | 15.72 | tx_prbs |
+| delta_ns, 30 mismatch samples | 0.853 to 0.935, sigma 19 ps | | | pg_mismatch |
+| reference_ratio | 1.00 | 1.00 | 1.00 | pg_ramp |
+| settle_ns, both runs; end_vpp_mv | | 52, 157; 405.5 | | startup |
+
+At 500 MHz and typ, tx_prbs gives no error, 484 mV least, an envelope of 1.24 ns and flip margins of at least 0.34 ns (trail) and 0.37 ns (lead).
+
+The crossings of benches/crossings.toml, each at its own supply (signoff sim benches/crossings.toml pg_timing and pg_ramp). The envelope and flip margins come from a scratch copy of tx_prbs cut to its eight DATA pulses and run by hand on the same netlist, with its figures taken by the project's measurement code.
+
+| Crossing | delta_ns | PULSE width_ns | start_ns | envelope width_ns | flip trail, lead (ns) | reference_ratio |
+|---|---|---|---|---|---|---|
+| ss_hot_low | 0.899 | 1.433 | 1.284 | 1.450 to 1.480 | 0.523, 0.501 | 1.00 |
+| ff_hot_low | 0.855 | 1.262 | 1.036 | 1.261 to 1.273 | 0.823, 0.377 | 1.00 |
+| ff_cold_high | 0.859 | 1.248 | 1.004 | 1.289 to 1.298 | 0.641, 0.544 | 1.00 |
+| fs_cold_low_wcs | 0.914 | 1.419 | 1.233 | 1.474 to 1.479 | 0.400, 0.592 | 1.00 |
+| fs_hot_low_wcs | 0.937 | 1.424 | 1.196 | 1.435 to 1.446 | 0.531, 0.521 | 1.00 |
+| sf_cold_high_bcs | 0.841 | 1.246 | 1.043 | 1.289 to 1.291 | 0.608, 0.579 | 1.00 |
+| sf_hot_high_bcs | 0.879 | 1.273 | 1.027 | 1.264 to 1.276 | 0.700, 0.470 | 1.00 |
+| ss_cold_low_bcs | 0.868 | 1.392 | 1.303 | 1.474 to 1.525 | 0.432, 0.575 | 1.00 |
+| ss_hot_low_bcs | 0.886 | 1.405 | 1.268 | 1.423 to 1.450 | 0.547, 0.506 | 1.00 |
+| ff_cold_high_wcs | 0.863 | 1.255 | 1.008 | 1.316 to 1.323 | 0.622, 0.551 | 1.00 |
+| ff_hot_high_wcs | 0.908 | 1.296 | 1.016 | 1.291 to 1.306 | 0.659, 0.499 | 1.00 |
+
+The pg_delta rows run each crossing at 1.08 and 1.32 V too, and delta stays within 0.820 to 0.968 ns over all 33 runs. In those shortened runs the output envelope 0.1 ns into the gap stays at or under 3.8% of its peak (ss_cold_low_bcs).
+
+The failures met on the way, each with its cause and fix:
+
+1. With an ideal starving current in a scratch copy, delta still ran from 0.81 ns (ff, 85 C, 1.08 V) to 1.00 ns (ss, -20 C, 1.08 V) over the crossings. So the first cut's spread came from the current, mostly from R: at fixed process ff with wcs gave 1.10 to 1.14 ns and ss with bcs 0.84 to 0.86 ns, a 32% swing for a 22% change of rppd, because a lower I0 also lowered VGS of the sense diode. No current from an rppd alone can hold delta, so R1 got CSC in parallel.
+2. With 0.5 um switches CSC did not charge fully at slow (CT reached 0.307 V against 0.321 V on NS), and its half of I0 moved 3% the wrong way. The switches are 1.5 um.
+3. With R1 and CSC, delta still ran from 0.73 to 0.91 ns. The NOR fell only when S3 was down to 0.13 to 0.3 V, in the triode tail of the starver, because NORB also drove the 27 um source switch. NORB now drives only the NOR inverter, and the ratio fell from 1.25 to 1.19.
+4. Three ramps with an inverter between each pair gave 0.71 to 0.94 ns over the crossings. The ramps themselves held within 2%, but each inverter added 30 to 50 ps at slow. One ramp with a larger load replaced them, and the ratio of the longest to the shortest delta fell to 1.16.
+5. A fell 1.0 ns after it rose, since the front delay's falling-edge ramps were faster than the rising ones, and it ended the NOR pulse before S3 did. MNB1 is now 0.4 um, so A stays high about 1.27 ns.
+6. With a 1 um reset device S3 started its ramp at 0.94 V at slow, not at VDD, and delta at slow fell to 0.72 ns against 0.88 ns at typ. MPR3 is 2 um.
+7. With the starver at the rail, S3 shared its charge with the empty starver drain when the switch closed, the ramp bent, and VBS stepped by 55 mV through the starver's gate. The starver now sits between S3 and the switch, and VBS has 10 um of decoupling, which leaves a 46 mV step that repeats every cycle.
+8. The starver mirrored from the 1.5 um VBN diode gave a delta sigma of 3.9% in ten samples of MOS mismatch (0.78 to 0.90 ns). MNC3 now has its own diode, MNSL, and both are 2 um long: 30 samples give a sigma of 2.2% (pg_mismatch).
+9. A 20 um single-finger pMOS fed VBN with far less than its share, and the start moved to 1.54 ns. Every device wider than 6 um is now split into fingers.
+10. With the second cut's output stage, PULSE was only delta plus 0.3 ns wide. A starved hold on the source enable adds about 0.15 ns. As a chain of three gates after the NOR it made the start 0.37 ns later at slow than at typ. The source enable is now one AOI gate driven by A, S3 and E1, and the start moves 0.18 ns from typ to slow.
+11. With 4 um pull-ups in that gate, NBB rose in about 0.25 ns at slow and the source current tailed off slowly. The output envelope 0.1 ns into the gap was then 6 to 9% of the peak in a shortened tx_prbs at slow, above the 5% that the width code accepts. The pull-ups are 8 um, and the sink follows shortly after the source turns off. The worst gap over the full PRBS period at slow is now 3.5% of the peak.
+12. A weak sink right at the source turn-off with a separately delayed clamp gave a 0.29 ns fall and about 4% in the gap at slow. It was not kept. A strong sink after a short delay, with the clamp behind it, was kept, at the cost of a faster fall (0.34 ns at typ, 0.28 ns at fast) than the 0.4 ns aimed for.
+13. The four ramps of the second cut's front delay each ended on the threshold of a narrow switch, and the start moved 0.31 ns from typ to slow. Two ramps, each squared by an inverter, now give 0.18 ns, which follows the later phase flip at slow.
+14. The output mirror took its current from a 1.5 um VBN diode through a 2 um MPD, and the IF peak varied from 352 to 439 mV over twelve samples. MN2 and MPD are twice as wide with MPB and MOB to match, and 30 samples give 382 to 439 mV.
+15. Without its start-up device the reference still started from leakage in the 10 us ramp at every corner and crossing, so pg_ramp could not show a stuck reference with that device removed alone. A scratch copy with the start-up device removed and 1 Mohm from NG to ground stayed off in the ramp at typ and slow and gave a reference_ratio below 0.001 at both, while its steady instance started. With the start-up device in place and the same 1 Mohm, the reference also stayed off at slow: MPB lifts VBN to 0.36 V by subthreshold current, which releases the start-up before I0 flows. The design as drawn starts at every corner and crossing. A start-up released by a node that only real current can lift would be more robust.
+
 ## qp_da
 
 1. A split tail with 40 ohm of source degeneration steered only 58% of the tail and gave 248 mV at the port (da_tail, typ). At the pulse peak the conducting device sat near 1.26 V on its gate with its drain around 0.5 V, deep in triode, and the resistor cut the gain further. The degeneration was removed and the cascode widened.
