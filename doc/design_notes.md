@@ -57,10 +57,11 @@ Figures of the third cut (signoff sim on the netlisted schematic):
 | delta_ns, 30 mismatch samples | 0.853 to 0.935, sigma 19 ps | | | pg_mismatch |
 | reference_ratio | 1.00 | 1.00 | 1.00 | pg_ramp |
 | settle_ns, both runs; end_vpp_mv | | 52, 157; 405.5 | | startup |
+| correlation, 10 mismatch samples | 0.9975 least | | | tx_sym |
 
 At 500 MHz and typ, tx_prbs gives no error, 484 mV least, an envelope of 1.24 ns and flip margins of at least 0.34 ns (trail) and 0.37 ns (lead).
 
-The crossings of benches/crossings.toml, each at its own supply (signoff sim benches/crossings.toml pg_timing and pg_ramp). The envelope and flip margins come from a scratch copy of tx_prbs cut to its eight DATA pulses and run by hand on the same netlist, with its figures taken by the project's measurement code.
+The next table gives the crossings of benches/crossings.toml, each at its own supply, from signoff sim benches/crossings.toml with pg_timing and pg_ramp. The envelope and flip margins come from a scratch copy of tx_prbs cut to its eight DATA pulses and run by hand on the same netlist, with its figures taken by the project's measurement code.
 
 | Crossing | delta_ns | PULSE width_ns | start_ns | envelope width_ns | flip trail, lead (ns) | reference_ratio |
 |---|---|---|---|---|---|---|
@@ -80,9 +81,9 @@ The pg_delta rows run each crossing at 1.08 and 1.32 V too, and delta stays with
 
 The failures met on the way, each with its cause and fix:
 
-1. With an ideal starving current in a scratch copy, delta still ran from 0.81 ns (ff, 85 C, 1.08 V) to 1.00 ns (ss, -20 C, 1.08 V) over the crossings. So the first cut's spread came from the current, mostly from R: at fixed process ff with wcs gave 1.10 to 1.14 ns and ss with bcs 0.84 to 0.86 ns, a 32% swing for a 22% change of rppd, because a lower I0 also lowered VGS of the sense diode. No current from an rppd alone can hold delta, so R1 got CSC in parallel.
+1. With an ideal starving current in a scratch copy of the second cut, delta ran from 0.81 ns (ff, 85 C, 1.08 V) to 1.00 ns (ss, -20 C, 1.08 V) over the crossings, against 0.72 to 1.15 ns with its own reference. Most of the difference came from R: at fixed process ff with wcs gave 1.10 to 1.14 ns and ss with bcs 0.84 to 0.86 ns, a 32% swing for a 22% change of rppd, because a lower I0 also lowered VGS of the sense diode. No current from an rppd alone can hold delta, so R1 got CSC in parallel.
 2. With 0.5 um switches CSC did not charge fully at slow (CT reached 0.307 V against 0.321 V on NS), and its half of I0 moved 3% the wrong way. The switches are 1.5 um.
-3. With R1 and CSC, delta still ran from 0.73 to 0.91 ns. The NOR fell only when S3 was down to 0.13 to 0.3 V, in the triode tail of the starver, because NORB also drove the 27 um source switch. NORB now drives only the NOR inverter, and the ratio fell from 1.25 to 1.19.
+3. With R1 and CSC, delta still ran from 0.73 to 0.91 ns. The NOR fell only when S3 was down to 0.13 to 0.3 V, in the triode tail of the starver, because NORB also drove the 27 um source switch. NORB now drives only the NOR inverter, and the ratio of the longest to the shortest delta over the corners and crossings fell from 1.25 to 1.20.
 4. Three ramps with an inverter between each pair gave 0.71 to 0.94 ns over the crossings. The ramps themselves held within 2%, but each inverter added 30 to 50 ps at slow. One ramp with a larger load replaced them, and the ratio of the longest to the shortest delta fell to 1.16.
 5. A fell 1.0 ns after it rose, since the front delay's falling-edge ramps were faster than the rising ones, and it ended the NOR pulse before S3 did. MNB1 is now 0.4 um, so A stays high about 1.27 ns.
 6. With a 1 um reset device S3 started its ramp at 0.94 V at slow, not at VDD, and delta at slow fell to 0.72 ns against 0.88 ns at typ. MPR3 is 2 um.
