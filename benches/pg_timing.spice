@@ -29,12 +29,8 @@ clon lonc lon 2p
 vd ds 0 {vdd}
 rd ds d 50
 
-* load of PULSE, as in the top level
-xps vdd 0 d lop lon out1 out2 qp_ps
-xlba vdd 0 out1 loa qp_lobuf
-xlbb vdd 0 out2 lob qp_lobuf
-xmix vdd 0 loa lob pulse 0 rfp rfn qp_mixer
-xda vdd 0 rfp rfn outp outn qp_da
+* load of PULSE: the drawn core with its tank, as in the top level
+xcore vdd 0 d lop lon pulse outp outn qp_core
 
 * tank inductors, 1.5 nH with 3.77 ohm
 ltankp vdd tankp 1.5n
@@ -42,14 +38,8 @@ rtankp tankp outp 3.77
 ltankn vdd tankn 1.5n
 rtankn tankn outn 3.77
 
-* wire loads between blocks
-xwout1 out1 0 cparasitic c=4f
-xwout2 out2 0 cparasitic c=4f
-xwloa loa 0 cparasitic c=8f
-xwlob lob 0 cparasitic c=8f
+* wire loads outside the core
 xwpulse pulse 0 cparasitic c=8f
-xwrfp rfp 0 cparasitic c=6f
-xwrfn rfn 0 cparasitic c=6f
 xwoutp outp 0 cparasitic c=15f
 xwoutn outn 0 cparasitic c=15f
 
