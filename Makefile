@@ -83,7 +83,7 @@ mc: all
 	signoff sim $(CONFIG) tx_sym --corner typ --samples 10
 
 # block benches once at every crossing outside CI, then tx_sym at the worst three
-CROSSING_BENCHES := pg_timing ps_skew lobuf_loop mixer_pass da_tail da_ramp da_cm da_s11
+CROSSING_BENCHES := pg_timing pg_ramp ps_skew lobuf_loop mixer_pass da_tail da_ramp da_cm da_s11 ref_loop
 CROSSING_CORNERS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml | paste -sd,)
 
 crossings: all

@@ -153,7 +153,11 @@ the shortest run that shows it.
      - The whole core needs its own analog configuration with DRC, LVS
        and an extraction that holds the wiring between blocks, used by the
        transmitter benches.
-     - Not built yet (pending core_extraction).
+     - ``signoff/qp_core.toml`` checks qp_core and its four leaves (DRC,
+       LVS, extraction, rows core_function and core_residual_lo), and the
+       transmitter benches simulate the extracted qp_core. The planted
+       fault rf_cross_via drops a via of an RF net between blocks and is
+       caught by LVS.
 
 Found while integrating
 -----------------------
@@ -244,11 +248,11 @@ changes were reviewed the same way, by a reviewer who had no part in them.
        high R.
      - low
      - The nominal tail was raised to 8.56 mA, so the weakest crossing gives
-       6.58 mA. Steering still exceeds 90% at some crossings (97.7% at ff,
-       -20 C, wcs).
-     - Row tail_current at the locked corners. The crossings were run by
-       hand once; the steering at them stays open (pending
-       da_crossings).
+       6.58 mA. In the third cut the tail runs at 9.6 mA with 18 um input
+       capacitors, and the worst crossing steers 89.1% (ff, -20 C, 1.32 V,
+       wcs, extracted qp_da).
+     - Rows tail_current and driver_steering at the locked corners, and
+       ``make crossings`` (doc/crossings.md).
    * - D3
      - At ss, -20 C, 1.08 V, MPG had 99 mV of Vsd against a 187 mV Vdsat,
        the pair 23 mV and the tail 30 mV above saturation, and at ss, 85 C,
@@ -256,34 +260,168 @@ changes were reviewed the same way, by a reviewer who had no part in them.
        gain fell to 2.2 dB.
      - low
      - MNG was widened, the reference current halved, the mirror and tail
-       made wider and RX smaller. The loop gain is now 27 to 34 dB. MPG is
-       still 5 to 58 mV short of saturation at 1.08 V on ss, and the tail
-       7 mV into triode at ss, 85 C, 1.08 V with bcs.
-     - Hand runs at 34 corner sets; the remainder is pending
-       (da_crossings).
+       made wider and RX smaller. In the third cut the pair is 115u/0.15u
+       and the tail 3600u/0.5u, which lower the pair's gate bias, and every
+       device of the bias path is saturated at every crossing (9.6 mV least,
+       MPG at ss, 85 C, 1.08 V, bcs, extracted qp_da).
+     - Row driver_saturation (least vds - vdsat from ``da_tail``) at the
+       locked corners, and ``make crossings``.
    * - P1
      - delta leaves 0.75 to 1.1 ns where process and rppd corners add:
        1.159 ns at ff, 85 C, 1.32 V, wcs, 1.12 ns at fs, -20 C, 1.08 V,
        wcs and 0.703 ns at sf, -20 C, 1.32 V, bcs. The starving current
        moves -24% to +31% over these crossings.
      - high
-     - Not fixed. The second cut of qp_pg still gives 1.15 ns, 1.14 ns and
-       0.745 ns there (PULSE 10%-10% width 0.98 ns at the last), from hand
-       runs of pg_timing. The current needs to follow one of the two terms
-       only.
-     - Open (pending pg_crossings).
+     - The third cut of qp_pg takes its current from VCTRL through R1 in
+       parallel with a cap_cmim switched at the clock, each carrying half.
+       The rppd and cap_cmim corners move in opposite directions in
+       conductance, so the current holds within 1% over the passive
+       corners, and nothing follows the threshold. delta is 0.82 to
+       0.97 ns at every crossing run.
+     - Rows pg_delta, pg_delta_fast_low and pg_delta_slow_high, and
+       ``make crossings`` (doc/crossings.md), which also runs rppd and
+       cap_cmim at opposite corners.
    * - P2
      - The current subtraction multiplies mismatch by about three. In 200
        samples the starving current had a 6.1% sigma, and 2 of 12 samples
        of pg_timing at slow gave delta above 1.1 ns.
      - medium
-     - Not fixed. The second cut kept the subtraction and has not been run
-       under mismatch.
-     - Open (pending pg_mismatch).
+     - The third cut subtracts nothing. 30 fixed-seed samples at typ give
+       0.853 to 0.935 ns (sigma 19 ps).
+     - Row pg_delta_mismatch on ``pg_mismatch``, 30 samples.
    * - P3
      - VCTRL sinks about 14 uA and a higher VCTRL lengthens delta, which the
        interface did not say.
      - low
      - The pin table in the README gives the sink current, the source
-       resistance that it allows and the direction.
+       resistance that it allows and the direction. The third cut takes
+       about 3 uA.
      - Documentation.
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+The first cut was read as built, and the plan was revised for a centred pulse
+and a drawn core. A reviewer who had no part in the revision then worked cases
+between the parts, from schematic to extracted layout and against the budgets.
+Figures named "signoff run" come from the run of ``make test`` that the README
+names; figures of crossings come from ``make crossings`` (doc/crossings.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The envelope sat at 1.223 ns at typical, 0.12 ns above the 1.1 ns
+       floor, and the typical frames' -10 dB band already reached down to
+       3.21 GHz. qp_pg gave a 0.98 ns PULSE at sf, -20 C, 1.32 V, bcs.
+     - high
+     - The third cut of qp_pg lengthens the pulse with a later sink and a
+       held source, so the typical envelope is about 1.36 ns, and its
+       reference no longer follows the rppd corner or the threshold.
+     - Row envelope_width at the three corners, and the envelope widths of
+       tx_sym at the worst crossings. The spectrum (psd) is not built yet.
+   * - V2
+     - The driver's reference loop had oscillated and its margin was taken
+       only on a flat scratch copy, so a later change would pass CI unseen.
+     - medium
+     - ``ref_loop`` takes the return ratio of the whole transadmittance
+       from B to E with test currents on the netlisted qp_da, nothing cut.
+       A loop broken in a scratch copy gave the same margin within 1
+       degree, and with CCOMP shrunk to 6 fF the bench reads -58 to -75
+       degrees.
+     - Row ref_stability (at least 60 degrees) at the three corners, on the
+       extracted qp_da, and at every crossing.
+   * - V3
+     - Only the driver's reference was ramped over 10 us. qp_pg's has a
+       switched start-up, and an always-on trickle had once left it off
+       after 60 ns at ss.
+     - medium
+     - ``pg_ramp`` ramps qp_pg's supply over 10 us against a normal start.
+       Removing the start-up device alone does not leave the third cut's
+       reference at zero, since it starts from leakage; a scratch copy
+       with the device removed and 1 Mohm from NG to ground reads below
+       0.001 at typ and slow, and still starts at fast.
+     - Row pg_reference_ramp (at least 0.9) at the three corners, and
+       ``make crossings``.
+   * - V4
+     - Block decks carried absolute kit paths with typical sections, so a
+       deck run by hand simulated typical at any corner.
+     - low
+     - The block decks carry no model lines; signoff supplies the corner's
+       models. The mismatch decks name the mismatch section through
+       $PDK_ROOT, which signoff reads to draw samples.
+     - Every signoff run.
+   * - V5
+     - The leaf schematics join their devices by net labels alone, so the
+       signal paths cannot be read from the drawing.
+     - low
+     - Open. The schematics are to be redrawn with wires in a later
+       change.
+     - Open (pending schematic_wires).
+   * - W1
+     - Magic extracts one device per finger, so the first cut's core would
+       have grown from 50 instances to about 370 and tx_prbs at fast to
+       about 30 minutes.
+     - high
+     - qp_da went from 308 MOS fingers to 63, and the drawn core has 135
+       fingers with 10 dummies. The transmitter benches simulate a
+       finger-merged extraction (``make merged``): fingers of one width on
+       the same nets become one instance with m, which keeps every wiring
+       capacitor and gives 54 MOS instances for the core. Merging with ng
+       instead was tried and dropped, since the kit's model gives an
+       ng-finger device the fringe capacitance of one finger, and
+       da_tail's swing rose from 465 to 518 mV against Magic's netlist.
+     - tx_prbs CPU time on the merged extraction, in the README.
+   * - W2
+     - A wider pulse closes the phase-flip window, since the margins before
+       and after the flip and the IF width add up to the period. Scaled from
+       the first cut, a 1.45 ns typical width gave 0.21 ns after the flip
+       at slow and about 1.82 ns at fs, -20 C, 1.08 V, wcs.
+     - high
+     - qp_pg's reference holds delta within 0.82 to 0.97 ns over every
+       crossing and the pulse stays centred about the flip, so the widest
+       envelope at a crossing is about 1.53 ns with both margins above
+       0.37 ns. tx_prbs prints flip_trail_ns and flip_lead_ns for every
+       flip.
+     - Rows envelope_width and flip_margin at the three corners, and
+       ``make crossings``.
+   * - W3
+     - Once drawn, the leaves would be simulated in their own benches with
+       no wiring, and a common-mode ring cancels in every differential
+       figure.
+     - high
+     - Each leaf is its own layout cell and is listed with its layout, so
+       the block benches simulate the extracted leaves and the transmitter
+       benches the extracted core. tx_prbs prints the output common mode's
+       peak-to-peak in the gaps.
+     - Rows driver_cm_damping and driver_cm_decay on the extracted qp_da,
+       and row output_cm_gap (at most 25 mV) on ``tx_prbs``.
+   * - W4
+     - A mirror image keeps (c(LOA,RFP) - c(LOA,RFN))(LOA - LOB) on the
+       output; about 30 fF of imbalance fails the 20 dB row.
+     - medium
+     - RFP and RFN cross once between the mixer and the driver, with half
+       of each on either side of the axis and VSS shields beside them. The
+       extraction lists no capacitor between LOA or LOB and RFP, RFN, OUTP
+       or OUTN; the only path left is the mixer's own gate overlap, 0.09 fF
+       at most.
+     - Row residual_lo on the extracted core, and row core_residual_lo (at
+       least 35 dB) on ``core_pulse`` in ``signoff/qp_core.toml``.
+   * - W5
+     - The benches probe nets inside the leaves, which a flat extraction
+       renames, and under a layout fault only nets labelled in the top
+       cell remain, so a planted open would stop a bench on a missing
+       vector.
+     - medium
+     - Every probed net is labelled on metal in qp_core's top cell with the
+       name that the matched extraction gives it (xlba_g, xda_s and so
+       on), and the benches probe those names. The planted layout fault
+       (rf_cross_via) is caught by LVS. da_tail finds the driver's devices
+       by the nets on their terminals, since an extraction renumbers them.
+     - The fault's run in ``signoff/qp_core.toml``.
