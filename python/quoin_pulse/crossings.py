@@ -11,7 +11,7 @@ from pathlib import Path
 from .waves import MeasurementError
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
-ROW = re.compile(r"^row (\S+), (met|missed) on the (\w+): (.*) at (\S+)(?: (\S.*))?$")
+ROW = re.compile(r"^row (\S+), (met|missed|not measured)(?: on the \w+)?: (.*)$")
 ERROR = re.compile(r"error|timestep too small|aborted|not found", re.I)
 
 
@@ -32,14 +32,15 @@ def read_figures(path):
     return figures
 
 
-def first_error(path):
-    """The first line of a log that reads like a failure, or a note that there is none."""
-    path = Path(path)
-    if not path.is_file():
+def first_error(folder):
+    """The first line of a run's logs that reads like a failure, or a note that there is none."""
+    logs = [Path(folder) / name for name in ("post.log", "run.log", "command.log") if (Path(folder) / name).is_file()]
+    if not logs:
         return "no log"
-    for line in path.read_text(errors="replace").splitlines():
-        if ERROR.search(line):
-            return line.strip()[:120]
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            if ERROR.search(line):
+                return line.strip()[:160]
     return "no figures printed"
 
 
@@ -81,7 +82,7 @@ def worst(pg, count=3):
 
 
 def row_lines(path):
-    """The row verdicts that signoff sim printed, as (row, verdict, netlist, value and limit, where)."""
+    """The row verdicts that signoff sim printed, as (row, verdict, what it said of the row)."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such output of signoff sim")
@@ -89,8 +90,7 @@ def row_lines(path):
     for line in path.read_text(errors="replace").splitlines():
         match = ROW.match(line.strip())
         if match:
-            where = match[5] + (f" {match[6]}" if match[6] else "")
-            rows.append((match[1], match[2], match[3], match[4], where))
+            rows.append((match[1], match[2], match[3].replace("|", "/")))
     return rows
 
 
@@ -111,7 +111,7 @@ def _bench_table(bench, results, folder):
     for corner, figures in results.items():
         if figures is None:
             lines.append(f"| {corner} | " + " | ".join("failed" for _ in names) + " |")
-            failures.append(f"- {corner}: {first_error(folder / 'spec' / bench / corner / 'run.log')}")
+            failures.append(f"- {corner}: {first_error(folder / 'spec' / bench / corner)}")
         else:
             lines.append(f"| {corner} | " + " | ".join(_cell(figures[name]) if name in figures else "" for name in names) + " |")
     return lines + ([""] + failures if failures else []) + [""]
@@ -139,7 +139,7 @@ def report(out, config, blocks, benches, transmitter, commit):
 
     blocks, transmitter = Path(blocks), Path(transmitter)
     rows = row_lines(blocks / "signoff.out") + row_lines(transmitter / "signoff.out")
-    missed = [row for row in rows if row[1] == "missed"]
+    missed = [row for row in rows if row[1] != "met"]
     lines += ["", "## Rows missed", ""]
     for part, folder in (("block benches", blocks), ("transmitter", transmitter)):
         status = re.findall(r"^signoff sim exit status (\d+)$", (folder / "signoff.out").read_text(), re.M)
@@ -148,10 +148,10 @@ def report(out, config, blocks, benches, transmitter, commit):
         lines.append(f"signoff sim exited with status {status[-1]} for the {part} (1 where a row missed).")
     lines.append("")
     if missed:
-        lines += ["| Row | Value and limit | Where | Netlist |", "|---|---|---|---|"]
-        lines += [f"| {row[0]} | {row[3]} | {row[4]} | {row[2]} |" for row in missed]
+        lines += ["| Row | Verdict | What signoff sim printed |", "|---|---|---|"]
+        lines += [f"| {row[0]} | {row[1]} | {row[2]} |" for row in missed]
     else:
-        lines.append(f"None of the {len(rows)} row verdicts that these runs printed is a miss.")
+        lines.append(f"Every one of the {len(rows)} rows that these runs judged is met.")
 
     lines += ["", "## Block benches", ""]
     for bench in benches:
@@ -161,8 +161,10 @@ def report(out, config, blocks, benches, transmitter, commit):
               "tx_sym at the crossings with the longest and the shortest IF pulse and the least port swing "
               "in pg_timing, one line per mismatch sample.", ""]
     lines += _bench_table("tx_sym", runs(transmitter, "tx_sym", chosen), transmitter)
-    lines += ["## Row verdicts", "", "| Row | Verdict | Value and limit | Where |", "|---|---|---|---|"]
-    lines += [f"| {row[0]} | {row[1]} | {row[3]} | {row[4]} |" for row in rows]
+    lines += ["## Row verdicts", "",
+              "Each row's worst value over the crossings, as signoff sim printed it.", "",
+              "| Row | Verdict | What signoff sim printed |", "|---|---|---|"]
+    lines += [f"| {row[0]} | {row[1]} | {row[2]} |" for row in rows]
     Path(out).write_text("\n".join(lines) + "\n")
 
 

@@ -40,7 +40,11 @@ def test_row_verdicts(tmp_path):
     out = tmp_path / "signoff.out"
     out.write_text("pg_timing x: delta_ns=1.15\n"
                    "row pg_delta, missed on the schematic: 1.15165 ns (at least 0.75, at most 1.1) at fs_cold_low_wcs\n"
-                   "row pg_delta_fast_low, met on the schematic: 0.92 ns (at least 0.75, at most 1.1) at ff vdd=1.08\n")
+                   "row pg_delta_fast_low, met on the schematic: 0.92 ns (at least 0.75, at most 1.1) at ff vdd=1.08\n"
+                   "row tail_current, met: 7.34 mA (at least 6.4) at ff_hot; 13 values from 7.3 to 12\n"
+                   "row correlation, not measured: 2 of 9 runs gave no value: at ss sample 1, it failed\n")
     rows = row_lines(out)
-    assert rows[0] == ("pg_delta", "missed", "schematic", "1.15165 ns (at least 0.75, at most 1.1)", "fs_cold_low_wcs")
-    assert rows[1][1] == "met" and rows[1][4] == "ff vdd=1.08"
+    assert rows[0] == ("pg_delta", "missed", "1.15165 ns (at least 0.75, at most 1.1) at fs_cold_low_wcs")
+    assert rows[1][1] == "met" and rows[1][2].endswith("at ff vdd=1.08")
+    assert rows[2] == ("tail_current", "met", "7.34 mA (at least 6.4) at ff_hot; 13 values from 7.3 to 12")
+    assert rows[3][:2] == ("correlation", "not measured")
