@@ -45,9 +45,9 @@ def first_error(folder):
 
 
 def run_figures(folder):
-    """The figures of one run folder: the deck's own, then its post script's."""
+    """The figures of one run folder: the deck's own, then its post script's or its command's."""
     figures = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         if (folder / log).is_file():
             for name, values in read_figures(folder / log).items():
                 figures.setdefault(name, []).extend(values)
