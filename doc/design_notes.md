@@ -279,7 +279,7 @@ Each bench was run once at typ with `signoff sim`, on a scratch copy of signoff/
 | first_mv, last_mv | da_tail, scratch copy | 488.6, 474.0 | 481.9, 465.4 |
 | idd_ma | da_tail, scratch copy | 9.97 | 9.96 |
 
-da_tail itself stops on the extraction. ngspice reports "no such device or model name n.xdut.xmpr.nsg13_lv_pmos" and ten more, because the deck reads vsat and ids by instance name and the extraction numbers the devices X0, X1 and so on, so its rows tail_current, driver_steering and driver_saturation are not measured. The last three rows of the table come from a scratch copy of the deck without those reads, so steering and saturation margins were not taken on the extraction. The wiring on S lowered the common-mode resonance from 3.98 to 3.72 GHz and damped it more, the reference loop lost 5.7 degrees of phase margin, and the swing fell by 1.8%.
+da_tail as it stood then stopped on the extraction. ngspice reported "no such device or model name n.xdut.xmpr.nsg13_lv_pmos" and ten more, because the deck read vsat and ids by instance name and the extraction numbers the devices X0, X1 and so on. The last three rows of the table come from a scratch copy of the deck without those reads. da_tail now finds the devices by their nets (Integration of the drawn core, item 3). The wiring on S lowered the common-mode resonance from 3.98 to 3.72 GHz and damped it more, the reference loop lost 5.7 degrees of phase margin, and the swing fell by 1.8%.
 
 ### Planted layout fault
 
@@ -314,9 +314,18 @@ A fault that swaps RFP and RFN between the mixer and the driver would turn every
 
 Magic's own DRC flags TopMetal1 that leaves a capacitor's top plate as within 0.6 um of the MIM (MIM.e), although that metal is the plate's own net. The kit's KLayout deck, which signoff uses, passes it.
 
+## Integration of the drawn core
+
+signoff/quoin_pulse.toml lists qp_core and the four drawn leaves with their layouts, so the transmitter benches simulate the extracted core with its wiring and the block benches the extracted leaves. qp_tx keeps estimated wire loads only outside the core (CLK, DRT, PULSE, OUTP and OUTN), and pg_timing loads PULSE with the extracted qp_core.
+
+1. tx_prbs at typ on Magic's extraction of the core took 899 s of analysis time (ngspice's own count, one thread), against 520 s on the first cut's schematics, since Magic extracts 135 MOS fingers where the schematic has 50 instances. The transmitter benches now simulate a finger-merged extraction (`make merged`, python/quoin_pulse/merge.py): the fingers of one width and length on the same four nets become one instance with m, with the mean junction areas and perimeters. Every wiring capacitor is kept. The core goes to 54 MOS instances, and tx_prbs at fast took 725 s.
+2. Merging with ng first, as the schematics write a multi-finger device, raised da_tail's swing from 465.4 to 517.5 mV and its steering from 78.5 to 83.8% against Magic's own netlist (typ), and tx_s11 moved from -14.99 to -13.43 dB. A bisection put all of it on the pair. The kit's model sets the outer fringe capacitance to cfrw / ng, so an ng-finger device has the fringe of one finger, and at 4 GHz the merged pair drew 23% less gate current than its four fingers apart, with the same DC current and cgg. Merging with m repeats the finger exactly and gives 466.8 mV, 78.4% and -14.95 dB. Note that the schematics, which write ng, therefore carry less gate capacitance than the drawn devices.
+3. da_tail read vsat and ids by instance name, and an extraction numbers its devices X0, X1 and so on. It is now a command bench (benches/da_tail.sh) that finds each device's fingers in the netlist being simulated by their model and the nets on their terminals (python/quoin_pulse/fingers.py and benches/da_tail.roles), sums their currents and takes the least margin. The kit's PSP device reports ids and vsat in its own conducting direction, so a finger drawn with drain and source swapped needs no change of sign (checked on a single device by hand). On the extracted qp_da it gives 9.55 mA, 78.4% steering and 52.5 mV least margin at typ, against 9.56 mA, 77.8% and 52.6 mV on the schematic.
+4. With the separate leaves and estimated wires, pg_timing gave an IF peak of 408 mV at typ. With the extracted core as its load it gives 357 mV and 423 mV at the port.
+5. core_pulse first fed PULSE from 1 kohm, and its residual LO was only 34 dB at typ on the schematic. Between pulses qp_pg clamps PULSE low, but a 1 kohm source lets the LO that leaks through the switches' gate overlap ride on PULSE into the RF nodes. The bench now drives PULSE from 150 ohm, which gives 38.7 dB on the schematic and 40.6 dB on the extracted core.
+6. At slow with ten mismatch samples (tx_sym by hand, not a CI run), the least correlation is 0.9345, and two samples fall under 0.95 (0.9345 and 0.9451), against 0.9991 least at typ and 0.9989 at fast. One more sample stopped in the width code, with the envelope at 5.4% of its peak at the start of a gap. Without mismatch, core_pulse at slow gives 0.975, and its '1' pulses after a flip are 411 to 418 mV against 453 to 457 mV for '0' pulses after a flip, with LOA at a 44.4% duty cycle and LOB at 46.5%. The pulse after a flip still differs between the symbols at slow, which points at the LO path (qp_ps and qp_lobuf) as in item 8 of the qp_ps section. The specification's correlation row is judged at typ, where it is met, and the slow case is listed in signoff/pending.
+
 ### Open points
 
-- signoff/quoin_pulse.toml has no layout keys for qp_da and qp_core yet, so the transmitter benches and the driver's block benches still simulate qp_da's schematic, now without wire estimates.
-- da_tail reads device currents and saturation margins by instance name and stops on an extracted qp_da.
-- core_pulse has run at the three locked corners only, not at the crossings.
-- At slow the extracted core's correlation in core_pulse is 0.9755 against 0.9998 at typ and fast, and its pulse widths spread over 1.296 to 1.352 ns against 4 ps at typ. core_pulse judges no row on either, and the cause was not looked into.
+- The slow-corner symmetry under mismatch (item 6 above) is open, and listed.
+- The output envelope at the start of the gap is 4 to 5.5% of the peak at slow with mismatch and at some ss crossings, near the 5% at which the width code stops. doc/crossings.md has the figures.
