@@ -22,14 +22,14 @@ C {lab_pin.sym} -20 140 0 0 {name=l6 lab=NG}
 C {lab_pin.sym} 20 170 0 1 {name=l7 lab=NS}
 C {lab_pin.sym} 20 140 0 1 {name=l8 lab=VSS}
 T {long L against DIBL} 120 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 280 0 0 {name=R1 w=0.5e-6 l=116.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 280 0 0 {name=R1 w=0.5e-6 l=121.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 250 0 1 {name=l9 lab=NS}
 C {lab_pin.sym} 0 310 0 1 {name=l10 lab=VSS}
-T {60 kohm, half of I0} 120 270 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 420 0 0 {name=CSC model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
+T {62.5 kohm, half of I0} 120 270 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 420 0 0 {name=CSC model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 390 0 1 {name=l11 lab=CT}
 C {lab_pin.sym} 0 450 0 1 {name=l12 lab=VSS}
-T {42 fF at 400 MHz, the other half; its corner moves against R1's} 120 410 0 0 0.25 0.25 {}
+T {40.4 fF at 400 MHz, the other half; its corner moves against R1's} 120 410 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MS1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l13 lab=NS}
 C {lab_pin.sym} -20 560 0 0 {name=l14 lab=PH1}

@@ -384,11 +384,15 @@ names; figures of crossings come from ``make crossings`` (doc/crossings.md).
        the first cut, a 1.45 ns typical width gave 0.21 ns after the flip
        at slow and about 1.82 ns at fs, -20 C, 1.08 V, wcs.
      - high
-     - qp_pg's reference holds delta within 0.82 to 0.97 ns over every
-       crossing and the pulse stays centred about the flip, so the widest
-       envelope at a crossing is about 1.53 ns with both margins above
-       0.37 ns. tx_prbs prints flip_trail_ns and flip_lead_ns for every
-       flip.
+     - qp_pg's reference holds delta within 0.81 to 0.97 ns over every
+       crossing and the pulse stays centred about the flip. tx_prbs prints
+       flip_trail_ns and flip_lead_ns for every flip. At the three worst
+       crossings tx_sym gives envelopes from 1.182 ns (ff_hot_high_split)
+       to 1.505 ns (ss_cold_low_split) with both margins at least 0.41 ns.
+       The fix is partly wrong by that run: 1.182 ns is under the plan's
+       1.2 ns band (pending crossing_width), and two of three samples at
+       ss_cold_low_split gave no width, since the envelope at the start of
+       the gap was 5.2 and 5.5% of the peak (pending gap_floor).
      - Rows envelope_width and flip_margin at the three corners, and
        ``make crossings``.
    * - W3
