@@ -2,7 +2,7 @@
 
 quoin-pulse is a BPSK impulse-radio UWB transmitter for the 3.1 to 5 GHz band, on IHP SG13G2 with sg13_lv devices at 1.2 V. It sends one quasi-Gaussian pulse in every period of a 400 MHz clock into the 100 ohm differential antenna port of a short-range radio. The data never touches the pulse path. It selects the phase of the external differential 4 GHz LO in a phase selector ahead of a passive four-nFET ring mixer, so a '1' and a '0' share one single-ended pulse and differ only in the LO phase that the mixer gates see.
 
-This is the first cut: every block is on transistors and the whole transmitter sends a full PRBS-7 period at the typical corner with every pulse of the right polarity. Nothing is drawn yet, and the model, the spectrum and the logic flow are still to come (see Status).
+This is the third cut with the core drawn: every block is on transistors, the core (phase selector, both LO buffers, mixer and driver) is drawn in Magic on the kit's device generators, and the transmitter benches simulate its extraction. The real-number model, its spectrum and the logic flow are still to come (see Status).
 
 ## Block diagram
 
@@ -17,12 +17,17 @@ DATA, MODE, RST_N ─┘           ▲   └─ OUT2 ─► qp_lobuf ─ LOB ─
 
 | Block | What it is |
 |---|---|
-| qp_pg | Front delay, a fast branch of one inverter and a slow branch of four starved inverters into a NOR, and a current-limited output stage that shapes 0.45 ns edges. The starving current is (VGS - VCTRL)/R, which does not move with the supply. |
-| qp_ps | Four transmission gates and a complementary driver whose true side passes an always-on gate, with the LO pins biased at VDD/2 through 4.4 kohm. |
-| qp_lobuf | cap_cmim coupling, an inverter self-biased through an rppd, and two tapered inverters. Two instances. |
-| qp_mixer | Four nFET switches in a ring, their gates AC-coupled and biased from a diode-connected replica about 0.17 V above threshold. |
-| qp_da | AC-coupled nFET pair with cascodes and an 8 mA tail from a self-biased Vgs/R reference with start-up, the cascode gate bootstrapped from the tail node, R1 = 116 ohm across the outputs and the tank capacitors. |
+| qp_pg | A front delay of two starved ramps, a slow branch of one constant-current ramp whose NAND with the fast edge makes the pulse, and a current-limited output stage with a held source and a delayed sink that shapes the quasi-Gaussian PULSE. The ramp current is I0 = VCTRL times the conductance of a 62.5 kohm rppd in parallel with 40.4 fF of cap_cmim switched at the clock, so delta holds over the passive corners and the supply. Not drawn; simulated from its schematic. |
+| qp_ps | Four transmission gates and a complementary driver whose true side passes an always-on gate, with the LO pins biased at VDD/2 through 4.4 kohm. Drawn, gates in mirrored pairs. |
+| qp_lobuf | cap_cmim coupling, an inverter self-biased through an rppd, and two tapered inverters. Two instances, drawn mirrored about the core's axis. |
+| qp_mixer | Four nFET switches in a ring, their gates AC-coupled and biased from a diode-connected replica about 0.17 V above threshold. Drawn, the quad common-centroid. |
+| qp_da | AC-coupled nFET pair with cascodes and a 9.6 mA tail (typ) from a self-biased Vgs/R reference with start-up, the cascode gate bootstrapped from the tail node, R1 = 116 ohm across the outputs and the tank capacitors. 63 MOS fingers; drawn with the pair and cascodes interdigitated with dummies and the tail on the axis. |
+| qp_core | The drawn core, hand-written in spice/qp_core.spice: qp_ps, two qp_lobuf, qp_mixer with IFN on VSS, and qp_da. 456 x 240.5 um, 135 MOS fingers of which 10 are dummies. RFP and RFN cross once between the mixer and the driver with VSS shields, so each sees LOA and LOB alike. |
 | qp_logic | The DRT register on the rising clock edge, the PRBS-7 self-test source and the mode select, in SystemVerilog. |
+
+![The drawn core, qp_core, from its GDS](doc/plots/core_layout.png)
+
+The layout plot is drawn from build/layout/qp_core.gds by layout/plot_layout.py (KLayout's Python module), which `make layout` runs.
 
 ## Pins
 
@@ -34,7 +39,7 @@ DATA, MODE, RST_N ─┘           ▲   └─ OUT2 ─► qp_lobuf ─ LOB ─
 | DATA | in | the bit sent in MODE = 0; it may change on the falling clock edge |
 | MODE | in | 0 sends DATA, 1 sends the internal PRBS-7 (x^7 + x^6 + 1), which advances only while MODE is high |
 | LOP, LON | in | 4 GHz differential LO, 0 dBm into 50 ohm each side, AC-coupled; biased inside at VDD/2 |
-| VCTRL | in | 0.3 V, the same at every corner, from at most 1 kohm. It sinks about 14 uA, and a higher VCTRL lengthens the pulse |
+| VCTRL | in | 0.3 V, the same at every corner, from at most 1 kohm. It sinks about 3 uA with the clock running (1.4 uA with it stopped), and a higher VCTRL lengthens the pulse. The width needs a running clock: the switched capacitor that sets half of qp_pg's ramp current carries nothing without it, and at 500 MHz it carries 25% more, so the envelope narrows to 1.25 ns at typ |
 | OUTP, OUTN | out | to 1.5 nH tank inductors at VDD and the AC-coupled 100 ohm differential port |
 
 A '1' connects LOP to OUT1 and LON to OUT2 in the phase selector. Bit k is launched on clock rise k and its pulse follows in the same period.
@@ -65,32 +70,29 @@ The plot is made by `make plots` (python/quoin_pulse/plots.py) from the typical 
 
 ## Using it
 
-The project needs the sign-off command `signoff`, installed on this machine, with ngspice 45, xschem, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+The project needs the sign-off command `signoff`, installed on this machine, with ngspice 45, xschem, Magic, KLayout, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
     make typ     # the whole transmitter at 1.2 V and 27 C, one PRBS-7 period
     make test    # the test command: the measurement tests, then signoff run on each configuration
 
-`make corners` runs tx_prbs at typical, slow and fast, and `make mc` runs tx_sym on ten fixed-seed mismatch samples. `make layout`, `make model`, `make psd` and `make flow` stop with a message, since those parts are not built yet. CI (`.ci/run`) installs what it needs, builds the netlists and the logic from source and runs `make test`.
+`make all` netlists the schematics, compiles the logic, draws the core's GDS with Magic (layout/core.tcl and one script per cell) and writes the finger-merged extraction that the benches simulate (`make merged`). `make corners` runs tx_prbs at typical, slow and fast, and `make mc` runs tx_sym on ten fixed-seed mismatch samples. `make layout` draws, checks and extracts the core (signoff/qp_core.toml: DRC, LVS, extraction, core_pulse and the planted layout fault), reruns tx_prbs, tx_s11 and tx_sym at typ on the extraction, and redraws doc/plots/core_layout.png. `make crossings` runs each block's shortest bench once at the thirteen crossings of the specification's ranges that CI does not run (benches/crossings.toml), then tx_sym with three mismatch samples at the three worst, and writes doc/crossings.md; it runs outside CI. `make model`, `make psd` and `make flow` stop with a message, since those parts are not built yet. CI (`.ci/run`) installs what it needs, builds the netlists, the logic and the layout from source and runs `make test`.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells | xschem leaves and their symbols |
-| spice | qp_tx, the transmitter top level |
+| spice | qp_core, the drawn core's netlist, and qp_tx, the transmitter top level |
+| layout | Magic Tcl scripts of the four drawn leaves and qp_core, the EXTBlock step for the resistors, and the layout plot |
 | rtl | qp_logic and the vector wrapper that d_cosim loads |
-| benches | ngspice decks; startup.sh runs the two start-up decks |
-| python/quoin_pulse | measurement code with its tests in python/tests |
-| signoff | the configuration, the copied limits and the pending list |
-| tests/faults | planted faults |
-| doc | design review, design notes, plots |
+| benches | ngspice decks, the crossing list, and da_tail.sh and startup.sh, which run their decks |
+| python/quoin_pulse | measurement code, the finger merge and the crossing record, with tests in python/tests |
+| signoff | the two configurations (quoin_pulse.toml for the transmitter, qp_core.toml for the drawn core), the copied limits and the pending list |
+| tests/faults | planted faults: one in the driver's start-up (schematic and layout), one in the core's layout |
+| doc | design review, design notes, crossings (generated by `make crossings`), plots |
 
 ## Status
 
-SIGNOFF OPEN: every row that the transistor benches judge is met on the schematic, at all three corners. What is open is listed in signoff/pending, which CI prints:
-
-- not built yet: the real-number model and its spectrum (bandwidth, band_low, band_high, model_agreement), the logic bench and reset test, the OpenROAD flow of qp_logic, the drawn and extracted core with its own configuration, and the planted faults for the model, the layout and the logic;
-- not yet run: the transmitter benches at the crossings outside the three locked corners;
-- open review cases: qp_pg delta leaves 0.75 to 1.1 ns where process and the rppd corner move apart (P1), qp_pg under mismatch (P2), and driver steering and headroom at some crossings (D2, D3).
+STATUS_PLACEHOLDER
 
 The design review is in doc/design_review.rst, and each design failure met, with its cause and fix, in doc/design_notes.md.
