@@ -276,8 +276,8 @@ changes were reviewed the same way, by a reviewer who had no part in them.
        parallel with a cap_cmim switched at the clock, each carrying half.
        The rppd and cap_cmim corners move in opposite directions in
        conductance, so the current holds within 1% over the passive
-       corners, and nothing follows the threshold. delta is 0.82 to
-       0.97 ns at every crossing run.
+       corners, and nothing follows the threshold. delta is 0.83 to
+       0.99 ns at every crossing run, supply ends included.
      - Rows pg_delta, pg_delta_fast_low and pg_delta_slow_high, and
        ``make crossings`` (doc/crossings.md), which also runs rppd and
        cap_cmim at opposite corners.
@@ -384,15 +384,14 @@ names; figures of crossings come from ``make crossings`` (doc/crossings.md).
        the first cut, a 1.45 ns typical width gave 0.21 ns after the flip
        at slow and about 1.82 ns at fs, -20 C, 1.08 V, wcs.
      - high
-     - qp_pg's reference holds delta within 0.81 to 0.97 ns over every
+     - qp_pg's reference holds delta within 0.83 to 0.99 ns over every
        crossing and the pulse stays centred about the flip. tx_prbs prints
        flip_trail_ns and flip_lead_ns for every flip. At the three worst
-       crossings tx_sym gives envelopes from 1.182 ns (ff_hot_high_split)
-       to 1.505 ns (ss_cold_low_split) with both margins at least 0.41 ns.
-       The fix is partly wrong by that run: 1.182 ns is under the plan's
-       1.2 ns band (pending crossing_width), and two of three samples at
+       crossings tx_sym gives envelopes from 1.201 ns (ff_hot_high_split)
+       to 1.486 ns (ss_hot_low_bcs) with both margins at least 0.44 ns.
+       The fix is partly wrong by that run: all three samples at
        ss_cold_low_split gave no width, since the envelope at the start of
-       the gap was 5.2 and 5.5% of the peak (pending gap_floor).
+       the gap was 5.0 to 5.6% of the peak (pending gap_floor).
      - Rows envelope_width and flip_margin at the three corners, and
        ``make crossings``.
    * - W3

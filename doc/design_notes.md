@@ -329,8 +329,10 @@ signoff/quoin_pulse.toml lists qp_core and the four drawn leaves with their layo
 
 ### Open points
 
-These stay in signoff/pending, each with its figure. No change to the circuit has been tried for them yet, so none of them counts as an attempt.
+These stay in signoff/pending, each with its figure. Each attempt at them is recorded here.
 
-- slow_symmetry: the slow-corner symmetry under mismatch (item 6 above).
-- gap_floor: the output envelope at the start of the gap is 5.2 and 5.5% of the peak in two of three tx_sym samples at ss_cold_low_split and 5.4% in one of ten slow mismatch samples, above the 5% at which the architecture's width code stops, so those samples give no width and no correlation. pg_timing gives an IF tail of 4.99 to 5.11% at the ss crossings with bcs or split passives, so the tail of qp_pg's output stage at slow is where to look first. doc/crossings.md has the figures.
-- crossing_width: at ff_hot_high_split the envelope is 1.182 to 1.229 ns over three mismatch samples, under the architecture's 1.2 ns floor and over the specification's 1.1 ns.
+- slow_symmetry: the slow-corner symmetry under mismatch (item 6 above). With R1 and CSC of item 7, signoff sim tx_sym at slow with the same ten seeds gives 0.9483 to 0.9790 over nine samples, one under 0.95, and the tenth stops at the gap floor (5.1%). No change aimed at it has been tried yet.
+- gap_floor: the output envelope at the start of the gap was 5.2 and 5.5% of the peak in two of three tx_sym samples at ss_cold_low_split before item 7, and is 5.0, 5.6 and 5.5% in all three after it, above the 5% at which the architecture's width code stops, so that crossing gives no width and no correlation. pg_timing gives an IF tail of 5.89% there and 4.3 to 4.6% at the other ss crossings, so the tail of qp_pg's output stage at slow is where to look first. doc/crossings.md has the figures.
+  - Cause, from pg_timing at ss_cold_low_split run by hand with PULSE, NBB, K1, GN and GK written out: when NBB stops the source, PULSE falls on its load alone for about 0.37 ns, until K1 has ramped down and GN turns the current-limited sink on, with the clamp GK 0.13 ns after it. At ss that passive fall is slowest, so PULSE reaches its 10% point just as the sink turns on and is still at about 2% when the gap starts 0.1 ns later.
+  - Attempt 1 (not kept): MNCK, K1's starver, from 4 to 6 um and to 8 um, on scratch copies of the pg_timing deck. The IF tail at ss_cold_low_split fell from 5.89 to 2.65% (6 um) and 1.53% (8 um), but the sink also ends the pulse earlier at every corner: the IF width fell from 1.510 to 1.469 ns there, from 1.372 to 1.309 ns at typ and from 1.239 to 1.188 ns at ff_hot_high_split (6 um). The typical envelope would leave the plan's centre and ff_hot_high_split its band, and holding the width would take I0 about 5% lower, with the output source and the pulse amplitude, which copy I0. What is needed is a sink that starts on a level of PULSE rather than on a fixed delay, which is a change to the output stage for a later cut.
+- crossing_width, met since item 7: at ff_hot_high_split the envelope was 1.182 to 1.229 ns over three mismatch samples, under the architecture's 1.2 ns floor; with R1 and CSC of item 7 make crossings gives 1.201 to 1.261 ns (doc/crossings.md), so the row was taken off signoff/pending.
