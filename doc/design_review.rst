@@ -287,7 +287,7 @@ changes were reviewed the same way, by a reviewer who had no part in them.
        of pg_timing at slow gave delta above 1.1 ns.
      - medium
      - The third cut subtracts nothing. 30 fixed-seed samples at typ give
-       0.853 to 0.935 ns (sigma 19 ps).
+       0.879 to 0.960 ns (sigma 19 ps) in the signoff run.
      - Row pg_delta_mismatch on ``pg_mismatch``, 30 samples.
    * - P3
      - VCTRL sinks about 14 uA and a higher VCTRL lengthens delta, which the
@@ -322,8 +322,9 @@ names; figures of crossings come from ``make crossings`` (doc/crossings.md).
        3.21 GHz. qp_pg gave a 0.98 ns PULSE at sf, -20 C, 1.32 V, bcs.
      - high
      - The third cut of qp_pg lengthens the pulse with a later sink and a
-       held source, so the typical envelope is about 1.36 ns, and its
-       reference no longer follows the rppd corner or the threshold.
+       held source, and its reference no longer follows the rppd corner or
+       the threshold. With R1 and CSC set on the extracted core, the
+       signoff run gives 1.377 to 1.386 ns at typ.
      - Row envelope_width at the three corners, and the envelope widths of
        tx_sym at the worst crossings. The spectrum (psd) is not built yet.
    * - V2

@@ -46,27 +46,40 @@ A '1' connects LOP to OUT1 and LON to OUT2 in the phase selector. Bit k is launc
 
 ## Results
 
-Every figure below is from one run: `signoff run signoff/quoin_pulse.toml`, the run that `make test` makes, here on 2026-12-21, on the netlisted schematics with estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification holds to the extracted core (output_vpp, correlation, residual_lo, s11) are met on the schematic only. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives.
+Every figure below is from one run of `make test` on 2026-12-22 at commit d7f8249 (`signoff run` of signoff/qp_core.toml and signoff/quoin_pulse.toml), unless a line names another run. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives.
 
-| Row | Limit | typ | slow | fast | Bench |
-|---|---|---|---|---|---|
-| function_typ, function: wrong or missing pulses in one PRBS-7 period | 0 | 0 | 0 | 0 | tx_prbs |
-| output_vpp: least differential peak-to-peak | at least 300 mV | 448 mV | 366 mV | 483 mV | tx_prbs |
-| envelope_width: 10%-10% width of every pulse | 1.1 to 1.8 ns | 1.223 to 1.226 ns | 1.433 to 1.468 ns | 1.225 to 1.225 ns | tx_prbs |
-| residual_lo: pulse peak over residual LO in the gap | at least 20 dB | 50.3 dB | 45.3 dB | 52.6 dB | tx_prbs |
-| power at 400 MHz, PRBS-7 | at most 20 mW | 13.5 mW | | | tx_prbs |
-| correlation, ten mismatch samples | at least 0.95 | 0.9986 least | | | tx_sym |
-| s11, 3.5 to 4.5 GHz | at most -10 dB | -14.2 dB | -15.5 dB | -12.9 dB | tx_s11 |
-| lobuf_stability: phase margin | at least 60 deg | 112.5 deg | 99.7 deg | 95.6 deg | lobuf_loop |
-| startup: settling after the supply ramp, LO at once and LO late | at most 200 ns | 52, 152 ns | 57, 157 ns | 47, 150 ns | startup |
-| prf500_function, prf500_vpp (stretch) | 0, at least 300 mV | 0, 453 mV | | | tx_prbs at prf_mhz=500 |
-| bandwidth, band_low, band_high, model_agreement, logic and flow rows | | not measured: not built yet | | | |
+The view column says what was simulated. "Extracted" means the finger-merged Magic extraction of the drawn core with its wiring capacitance (qp_core, in the transmitter benches) or of the drawn leaf (in the block benches); qp_pg and the logic's buffers are simulated from their schematics in every bench, since they are not drawn. The run's cells.spice of each bench says "qp_core, extracted by the project". The specification holds output_vpp, correlation, residual_lo and s11 to the extracted core, and they are judged on it.
 
-The same run also judges the project's own rows, all met: flip_margin 0.45 ns least (slow, at least 0.3), qp_pg delta 0.90 / 1.04 / 0.85 ns at typ / slow / fast, 0.80 ns at ff, 85 C, 1.08 V and 0.96 ns at ss, -20 C, 1.32 V (0.75 to 1.1), driver tail current 8.34 mA least (at least 6.4), the tail after a 10 us supply ramp equal to a normal start, the last eight pulses of each start-up run 383 mV least with the right polarity, driver common-mode damping 3.46 mS least and decay 0.59 ns most, and mixer switch overdrive 423 mV least.
+| Row | Limit | typ | slow | fast | View | Bench |
+|---|---|---|---|---|---|---|
+| function_typ, function: wrong or missing pulses in one PRBS-7 period | 0 | 0 | 0 | 0 | extracted core | tx_prbs |
+| output_vpp: least differential peak-to-peak | at least 300 mV | 421 mV | 388 mV | 414 mV | extracted core | tx_prbs |
+| envelope_width: 10%-10% width of every pulse | 1.1 to 1.8 ns | 1.377 to 1.386 ns | 1.480 to 1.533 ns | 1.289 to 1.306 ns | extracted core | tx_prbs |
+| flip_margin (project row): before and after each flip, least | at least 0.3 ns | 0.557, 0.504 ns | 0.378, 0.590 ns | 0.611, 0.518 ns | extracted core | tx_prbs |
+| residual_lo: pulse peak over residual LO in the gap | at least 20 dB | 46.5 dB | 40.2 dB | 48.3 dB | extracted core | tx_prbs |
+| power at 400 MHz, PRBS-7 | at most 20 mW | 14.6 mW | (12.8 mW) | (16.6 mW) | extracted core | tx_prbs |
+| correlation, ten mismatch samples | at least 0.95 | 0.99912 least | | | extracted core | tx_sym |
+| s11, 3.5 to 4.5 GHz | at most -10 dB | -14.95 dB | -13.99 dB | -13.42 dB | extracted core | tx_s11 |
+| lobuf_stability: phase margin | at least 60 deg | 110.3 deg | 102.7 deg | 94.1 deg | extracted qp_lobuf | lobuf_loop |
+| startup: settling after the supply ramp, LO at once and LO late | at most 200 ns | 72, 155 ns | 70, 157 ns | 85, 150 ns | extracted core | startup |
+| prf500_function, prf500_vpp (stretch) | 0, at least 300 mV | 0, 458 mV | | | extracted core | tx_prbs at prf_mhz=500 |
+| bandwidth, band_low, band_high, model_agreement, logic and flow rows | | not measured: not built yet | | | | |
+
+The power limit is set at typ only; the slow and fast figures are printed for reference. At 500 MHz the envelope is 1.249 to 1.254 ns and the flip margins 0.304 and 0.393 ns at typ.
+
+The same run judges the project's own rows, all met: qp_pg delta 0.924 / 0.900 / 0.919 ns at typ / slow / fast, 0.878 ns at fast with 1.08 V and 0.929 ns at slow with 1.32 V, and 0.879 to 0.960 ns (sigma 19 ps) over 30 fixed-seed mismatch samples at typ (0.75 to 1.1), qp_pg's and the driver's references after a 10 us supply ramp equal to a normal start, driver tail current 9.47 mA least (at least 6.4), reference loop 78.7 degrees least (at least 60), steering 78.4% most (at most 90), 31.4 mV least saturation margin, the last pulses of each start-up run 398 mV least with the right polarity, driver common-mode damping 5.98 mS least and decay 0.37 ns most, mixer switch overdrive 406 mV least, and the output common mode in the gaps 21.0 mV most (at most 25).
+
+signoff/qp_core.toml, in the same run: SIGNOFF PASS. The core and its four leaves are DRC clean in the kit's deck and match in LVS, core_pulse on the extracted core gives no wrong pulses and a residual LO of 38.9 dB least (at least 35, project row), and the planted layout fault is caught by LVS.
+
+Figures beside them on the schematics. Before the core was drawn, the third cut of qp_pg with the leaves' schematics and estimated wire loads gave (signoff sim by hand; design notes, "qp_pg, third cut"): output_vpp 455 / 397 / 469 mV, envelope 1.363 to 1.367 / 1.493 to 1.540 / 1.270 to 1.281 ns, residual LO 50.6 / 42.1 / 51.7 dB, power 13.55 mW at typ and correlation 0.9975 least at typ. Those runs had R1 = 60 kohm and CSC = 42 fF; on the extracted core that qp_pg gave 1.345 to 1.350 ns at typ, and R1 and CSC were changed to centre it (design notes, "Integration of the drawn core", item 7).
+
+CPU time of tx_prbs on the extracted core, ngspice's total analysis time on one thread in the same run: 712 s at typ, 527 s at slow, 731 s at fast and 548 s at typ with a 500 MHz clock. The whole `make test` took about 18 minutes of wall time on 8 cores.
+
+The crossings of the specification's ranges that CI does not run are in doc/crossings.md (`make crossings` at commit 57a3714, whose circuits are those of d7f8249). Every block row is met at all thirteen; tx_sym at the three worst gives envelopes of 1.201 to 1.261 ns at ff, 85 C, 1.32 V with bcs resistors and wcs capacitors and 1.408 to 1.486 ns at ss, 85 C, 1.08 V, bcs, with both flip margins at least 0.44 ns, while at ss, -20 C, 1.08 V with wcs resistors and bcs capacitors all three samples stop at the gap floor (pending gap_floor).
 
 ![One frame of a '1' and a '0' at the output, with their envelopes, and PULSE](doc/plots/pulses_typ.png)
 
-The plot is made by `make plots` (python/quoin_pulse/plots.py) from the typical tx_prbs run of the same signoff run.
+The plot is made by `make plots` (python/quoin_pulse/plots.py) from the typical tx_prbs run of the same `make test`.
 
 ## Using it
 
@@ -93,6 +106,9 @@ The project needs the sign-off command `signoff`, installed on this machine, wit
 
 ## Status
 
-STATUS_PLACEHOLDER
+SIGNOFF OPEN for quoin_pulse: every row that the transistor benches judge is met at all three corners, on the extracted core where the specification asks for it, and SIGNOFF PASS for qp_core. What is open is listed in signoff/pending, which CI prints:
+
+- not built yet: the real-number model and its spectrum (bandwidth, band_low, band_high, model_agreement), the logic bench and reset test, the OpenROAD flow of qp_logic, and the planted faults for the model and the logic;
+- open cases outside CI's runs: the symmetry of the two symbols at slow under mismatch (slow_symmetry, 0.9483 least over nine of ten samples by hand), the envelope at the start of the gap at ss, -20 C, 1.08 V with the passives split (gap_floor, 5.0 to 5.6% of the peak, above the 5% the width code needs), and the schematics drawn with wires (schematic_wires, review case V5).
 
 The design review is in doc/design_review.rst, and each design failure met, with its cause and fix, in doc/design_notes.md.
