@@ -116,7 +116,17 @@ layout: all
 doc/plots/core_layout.png: build/layout/qp_core.gds layout/plot_layout.py
 	$(PLOT_LAYOUT)
 
-model psd flow:
+# real-number model and its spectrum at one corner
+model:
+	@echo "make $@: not built yet; it is listed in signoff/pending"
+	@exit 1
+
+psd:
+	@echo "make $@: not built yet; it is listed in signoff/pending"
+	@exit 1
+
+# qp_logic through the stock OpenROAD flow
+flow:
 	@echo "make $@: not built yet; it is listed in signoff/pending"
 	@exit 1
 
