@@ -10,10 +10,11 @@ class MeasurementError(Exception):
     """A figure can't be computed from the waveforms given."""
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, nested=False):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns the scale and a dict of the requested columns, by lower-case name.
+    A nested sweep (nested=True) restarts its scale for each outer value.
     """
     path = Path(path)
     if not path.is_file():
@@ -41,7 +42,7 @@ def read_wrdata(path, names):
         raise MeasurementError(f"{path}: holds a value that is not finite")
 
     scale = table[:, 0]
-    if np.any(np.diff(scale) < 0):
+    if not nested and np.any(np.diff(scale) < 0):
         raise MeasurementError(f"{path}: its scale runs backwards")
     return scale, {name.lower(): table[:, header.index(name.lower())] for name in names}
 
