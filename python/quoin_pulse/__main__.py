@@ -1,7 +1,8 @@
 """Figures of the quoin-pulse benches, printed as 'name = number' for signoff.
 
 Run as a bench's post script: python -m quoin_pulse BENCH [options]. The waveform
-files are read from the run folder ($SIGNOFF_DIR, or --dir).
+files are read from the run folder ($SIGNOFF_DIR, or --dir), and psd reads the
+model's record named by --record.
 """
 
 import argparse
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ports, pulses, settle
+from . import ports, pulses, settle, spectrum
 from .waves import MeasurementError, crossings, read_wrdata, uniform
 
 STEP = 1e-12
@@ -83,6 +84,16 @@ def tx_s11(folder, low=3.5e9, high=4.5e9):
     return [("s11_max_db", ports.worst_s11_db(frequency, impedance, low, high))]
 
 
+def psd(record, plot=None):
+    if record is None:
+        raise MeasurementError("psd needs the model's record (--record FILE)")
+    freq, density, figures = spectrum.record_spectrum(record)
+    if plot:
+        from .datasheet_plots import record_title, spectrum_plot
+        spectrum_plot(freq, density, figures, plot, record_title(record))
+    return figures
+
+
 def startup(folder, runs, nodes, tolerance, tail):
     figures = []
     for run in runs:
@@ -110,13 +121,15 @@ def startup(folder, runs, nodes, tolerance, tail):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="quoin_pulse")
-    parser.add_argument("bench", choices=["tx_prbs", "tx_sym", "tx_s11", "startup", "core_pulse"])
+    parser.add_argument("bench", choices=["tx_prbs", "tx_sym", "tx_s11", "startup", "core_pulse", "psd"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--lead-ns", type=float, default=60.0)
     parser.add_argument("--runs", nargs="*", default=["startup_lo", "startup_late"])
     parser.add_argument("--nodes", nargs="*", default=[])
     parser.add_argument("--tolerance-mv", type=float, default=24.0)
     parser.add_argument("--tail", type=int, default=8)
+    parser.add_argument("--record")
+    parser.add_argument("--plot")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
     try:
@@ -128,6 +141,8 @@ def main(argv=None):
             figures = tx_sym(folder, args.lead_ns * 1e-9, "core_pulse.dat", ["cm"])
         elif args.bench == "tx_s11":
             figures = tx_s11(folder)
+        elif args.bench == "psd":
+            figures = psd(args.record, args.plot)
         else:
             figures = startup(folder, args.runs, args.nodes, args.tolerance_mv * 1e-3, args.tail)
     except MeasurementError as error:
