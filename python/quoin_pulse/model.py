@@ -486,12 +486,26 @@ def agreement(folder, root, vdd, transistors="tx_sym.dat", lead=60e-9):
             ("switch_scale", info["params"]["MIX_BETA"] / info["switch"]["beta"]), ("tank_fit_error_db", info["driver"]["fit_error_db"])]
 
 
+def spectrum_run(folder, root, vdd):
+    """127 x 64 PRBS-7 pulses on the model built at this corner, and their Welch spectrum."""
+    from .spectrum import record_spectrum
+
+    folder = Path(folder)
+    info = build(folder, root, vdd)
+    record = run_model(folder, "prbs", "model_prbs.rec")
+    _, _, figures = record_spectrum(record)
+    figures = dict(figures)
+    timing = info["timing_error"]
+    return [(name, figures[name]) for name in ("bw_10db_ghz", "f_low_ghz", "f_high_ghz", "lowband_db")] + [
+        ("stair_error_db", timing["stair_db"]), ("lo_phase_error_ps", timing["phase_ps"])]
+
+
 def main(argv=None):
     import argparse
     import sys
 
     parser = argparse.ArgumentParser(prog="python -m quoin_pulse.model")
-    parser.add_argument("task", choices=["agreement", "build"])
+    parser.add_argument("task", choices=["agreement", "psd", "build"])
     parser.add_argument("--dir", default=".")
     parser.add_argument("--root", required=True)
     parser.add_argument("--vdd", type=float, required=True)
@@ -499,6 +513,8 @@ def main(argv=None):
     try:
         if args.task == "agreement":
             figures = agreement(args.dir, args.root, args.vdd)
+        elif args.task == "psd":
+            figures = spectrum_run(args.dir, args.root, args.vdd)
         else:
             info = build(args.dir, args.root, args.vdd)
             figures = [(f"{key}", value) for key, value in info["timing_error"].items()]
