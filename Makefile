@@ -99,10 +99,15 @@ crossings: all
 	PYTHONPATH=python $(PYTHON) -m quoin_pulse.crossings report doc/crossings.md --blocks build/crossings/blocks \
 	    --transmitter build/crossings/transmitter --benches $(CROSSING_BENCHES)
 
-# the datasheet plot, from the typical tx_prbs run of the last make test
+# the datasheet plots, from the run folders of the last make test
+RUNS := build/signoff/quoin_pulse/spec
+
 plots:
-	@test -s build/signoff/quoin_pulse/spec/tx_prbs/typ/tx_prbs.dat || { echo "make plots: run make test first"; exit 1; }
-	cd python && ../$(PYTHON) -m quoin_pulse.plots ../build/signoff/quoin_pulse/spec/tx_prbs/typ ../doc/plots/pulses_typ.png
+	@test -s $(RUNS)/tx_prbs/typ/tx_prbs.dat || { echo "make plots: run make test first"; exit 1; }
+	cd python && ../$(PYTHON) -m quoin_pulse.plots ../$(RUNS)/tx_prbs/typ ../doc/plots/pulses_typ.png
+	cd python && ../$(PYTHON) -m quoin_pulse.datasheet_plots --out ../doc/plots \
+	    --pulses $(CORNERS:%=../$(RUNS)/tx_prbs/%) --record ../$(RUNS)/psd/typ/model_prbs.rec \
+	    --s11 $(CORNERS:%=../$(RUNS)/tx_s11/%)
 
 # the drawn core: GDS, then DRC, LVS, extraction and core_pulse on the extraction,
 # then the transmitter benches at typical on the merged extraction, and the plot
@@ -116,14 +121,14 @@ layout: all
 doc/plots/core_layout.png: build/layout/qp_core.gds layout/plot_layout.py
 	$(PLOT_LAYOUT)
 
-# real-number model and its spectrum at one corner
-model:
-	@echo "make $@: not built yet; it is listed in signoff/pending"
-	@exit 1
+# real-number model and its spectrum at one corner (CORNER=typ, slow or fast)
+CORNER ?= typ
 
-psd:
-	@echo "make $@: not built yet; it is listed in signoff/pending"
-	@exit 1
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+psd: all
+	signoff sim $(CONFIG) psd --corner $(CORNER)
 
 # qp_logic through the stock OpenROAD flow
 flow:

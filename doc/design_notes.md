@@ -336,3 +336,30 @@ These stay in signoff/pending, each with its figure. Each attempt at them is rec
   - Cause, from pg_timing at ss_cold_low_split run by hand with PULSE, NBB, K1, GN and GK written out: when NBB stops the source, PULSE falls on its load alone for about 0.37 ns, until K1 has ramped down and GN turns the current-limited sink on, with the clamp GK 0.13 ns after it. At ss that passive fall is slowest, so PULSE reaches its 10% point just as the sink turns on and is still at about 2% when the gap starts 0.1 ns later.
   - Attempt 1 (not kept): MNCK, K1's starver, from 4 to 6 um and to 8 um, on scratch copies of the pg_timing deck. The IF tail at ss_cold_low_split fell from 5.89 to 2.65% (6 um) and 1.53% (8 um), but the sink also ends the pulse earlier at every corner: the IF width fell from 1.510 to 1.469 ns there, from 1.372 to 1.309 ns at typ and from 1.239 to 1.188 ns at ff_hot_high_split (6 um). The typical envelope would leave the plan's centre and ff_hot_high_split its band, and holding the width would take I0 about 5% lower, with the output source and the pulse amplitude, which copy I0. What is needed is a sink that starts on a level of PULSE rather than on a fixed delay, which is a change to the output stage for a later cut.
 - crossing_width, met since item 7: at ff_hot_high_split the envelope was 1.182 to 1.229 ns over three mismatch samples, under the architecture's 1.2 ns floor; with R1 and CSC of item 7 make crossings gives 1.201 to 1.261 ns (doc/crossings.md), so the row was taken off signoff/pending.
+
+## Real-number model
+
+model/qp_tx_model.sv has one module for each block on a 5 ps step, and python/quoin_pulse/model.py fills in its parameters from the block benches in model/blocks at the corner being run (pg, lo, switch, da_dc and da_ac, about 40 s on one thread each, run side by side). The model, psd and logic_tb benches each run their own block benches, so no results pass between benches. Icarus runs the 127 x 64 pulse PRBS in about two minutes at a 5 ps step, so Verilator was not needed.
+
+How each block is modelled:
+
+| Block | Model | Parameters, and the bench they come from |
+|---|---|---|
+| qp_pg | PULSE replayed from a table of one clock period, started by each clock rise | pg: qp_pg into the extracted qp_core with its tank and port, sampled at 5 ps from the clock's 50% rise after 62.5 ns |
+| qp_ps | OUT1 and OUT2 take LOP or LON by DRT after the flip delay, each state through its own delay | lo: flip delay, and the skew between the two states |
+| qp_lobuf | the input squared about its own mean, the threshold setting the duty cycle, a first-order edge | lo: edge phases in each state, duty cycles, LOA's rise time |
+| qp_mixer | four switches with a triode conductance beta (vgs - vt) and a soft knee, vt rising with the source; each RF node relaxes through its own capacitance; the gates are the buffer outputs coupled onto the replica bias | switch (conductance against gate and source), lo (gate bias and coupling, LO feedthrough with no IF), da_ac (the RF node capacitance) |
+| qp_da | the DC transfer table of the pair against differential and common-mode gate voltage, behind the input coupling | da_dc (the table), da_ac (the coupling ratio and corner, and the gain at 4 GHz against the table's slope), lo (gain level and stretch of the table's axis on an IF staircase) |
+| tank and port | a parallel RLC driven by the driver's differential current | da_ac: f0, Q and peak resistance fitted to the output impedance from 3 to 5 GHz |
+
+The model builds in three steps. The closed-form parameters go first. A run of the model on the lo bench's own pattern then trims the buffer delays, the selector skew, the duty cycles and the flip to the bench's, and a search on the bench's IF staircase (2.5 ns steps of IFP from 150 ohm, replayed into the model) sets the switch slope and the driver's gain level and stretch. The model bench prints how far each is left from the bench, and tx_sym then compares the model with the extracted core.
+
+Failures met while building it (by hand with signoff sim model at the three corners, on the extracted core):
+
+1. The first cut took the driver's curve from DC alone, and the model's least pulse was 1.13 dB under the transistors' at slow (341.6 against 388.9 mV), 0.27 dB under at typ and 0.04 dB over at fast. At slow the model's RF difference was larger than the core's (0.643 against 0.546 V peak-to-peak, pg bench with the RF nodes written out), but its output smaller, so the driver was compressing too early. At DC the tail is a current source, while at 4 GHz CBOOT holds the tail node and the IF's common mode reaches it. Taking the table with the tail held instead overshot by 1.4 to 4.3 dB, so the driver's large-signal gain is now fitted on the IF staircase of the lo bench, driven by the real buffers and mixer.
+2. The first staircase came from 1 kohm, as in mixer_pass, and IFP only reached 37 to 172 mV, under the pulse's own 0.35 V, so it fitted the small-signal range. It is driven from 150 ohm now and reaches 0.12 to 0.42 V.
+3. The buffer model compared its input with the threshold once a step, which rounded every edge to 5 ps. The selector's 4 ps skew at typ then showed as one whole step in one state, and the model's correlation fell from 0.9998 to 0.988. The buffer now takes the share of the step spent above the threshold as its target, and its edges land within 0.3 ps of the bench's.
+4. The pulse table was first taken after 37.5 ns, as pg_timing does, and the transmitter's PULSE was still rising then: its mean peak went from 0.341 V at 40 ns to 0.355 V at 55 ns (tx_sym at typ). The table is now taken after 62.5 ns, past the transmitter benches' 60 ns lead-in, which moved the model up by 0.17 to 0.18 dB at every corner.
+5. qp_ps's state first followed DRT only on a change, so a model with DRT held high (the logic bench's reference) sent '0' pulses. The state is now a delayed copy of DRT.
+
+With these, the model's least peak-to-peak on the tx_sym pattern is 0.38 dB under the extracted core at typ, 0.71 dB under at slow and 0.20 dB under at fast (signoff sim model, by hand). It stays under at every corner, and what is left is mostly the mixer in pulse mode: the table already holds the sag that charging the RF nodes puts on PULSE, and the model's RF nodes charge through the switches once more.
