@@ -125,10 +125,9 @@ psd:
 	@echo "make $@: not built yet; it is listed in signoff/pending"
 	@exit 1
 
-# qp_logic through the stock OpenROAD flow
+# qp_logic through the stock OpenROAD flow; rewrites the benches' bridge delays from it
 flow:
-	@echo "make $@: not built yet; it is listed in signoff/pending"
-	@exit 1
+	bash flow/run.sh --update
 
 clean:
 	rm -rf build
