@@ -7,6 +7,7 @@ root=$PWD
 cd "$SIGNOFF_DIR"
 ln -sfn "$root/build/rtl/qp_logic.vvp" qp_logic.vvp
 ln -sfn "$root/benches/tx_common.spice" tx_common.spice
+ln -sfn "$root/spice/qp_logic_delays.spice" qp_logic_delays.spice
 
 nodes=$(grep -v '^#' "$root/benches/startup.nodes" | tr '\n' ' ')
 columns="clk rst data mode out pulse out1 out2 lop lon vdd"

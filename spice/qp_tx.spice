@@ -13,8 +13,16 @@ aread [clk_b rst_b data_b mode_b] [clk_d rst_d data_d mode_d] qp_read
 alogic [clk_d rst_d data_d mode_d] [drt_d] qp_logic_core
 awrite [drt_d] [drt_l] qp_write
 .model qp_read adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-* 150 ps stands for a kit flip-flop's clock to output at typical; it does not follow the corner
-.model qp_logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/qp_logic.vvp"] delay=150p
+
+* Clock to DRT register output of the routed logic (make flow); the kit buffers
+* either side stand for the clock driver and drt's output buffer. A deck learns
+* its corner only from the kit's model sections, so the delay is picked by the
+* nFET oxide factor that mos_ss (1.04), mos_tt (1.0) and mos_ff (0.96) set, and
+* sf and fs (1.02, 0.98) take the typical delay.
+.include qp_logic_delays.spice
+.param qp_logic_delay={sg13g2_lv_nmos_toxo > 1.03 ? qp_logic_delay_slow
++ : sg13g2_lv_nmos_toxo < 0.97 ? qp_logic_delay_fast : qp_logic_delay_typ}
+.model qp_logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/qp_logic.vvp"] delay={qp_logic_delay}
 .model qp_write dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=60p t_fall=60p
 
 * logic output to the phase selector
