@@ -140,11 +140,19 @@ the shortest run that shows it.
        do, so a late real flip can land inside the pulse with tx_prbs
        still clean.
      - medium
-     - flip_margin_ns must be at least 0.3 ns at every corner. The SDC
-       bound on clock-to-drt delay and corner bridge delays from the
-       routed timing need the flow.
-     - Row flip_margin. The flow part is not built yet (pending
-       drt_timing).
+     - flip_margin_ns must be at least 0.3 ns at every corner. The flow's
+       SDC holds clk to drt within each corner's flip window (0.31 to
+       0.67 ns at slow, at most 0.49 ns at fast), and each corner is timed
+       alone. The DRT register is clocked from the clock pin ahead of the
+       tree, whose two buffer levels took 0.32 ns at slow and put clk to
+       drt at 0.79 ns in the first run. The bridge of the transistor benches takes the routed clock
+       to register output delay at each corner (0.282, 0.177 and 0.116 ns at
+       slow, typ and fast), chosen by the kit's corner section.
+     - Row flip_margin on ``tx_prbs`` with the routed delays: 0.446 ns least
+       at slow and 0.513 ns at fast (signoff sim at commit faa71e6), rows
+       flow_setup and flow_hold on ``flow``, whose slack counts the window,
+       and the flow bench, which fails when the committed delays differ
+       from its run.
    * - S4
      - Only the leaves would be checked for DRC and LVS, so a missing or
        shorted connection, or an unmatched coupling, between blocks in the

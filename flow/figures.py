@@ -17,6 +17,10 @@ def main(work):
     corners = {corner: read_figures(work / f"timing_{corner}.txt") for corner in ("slow", "fast")}
     setup = min(float(corners[corner]["setup_slack_ns"]) for corner in corners)
     hold = min(float(corners[corner]["hold_slack_ns"]) for corner in corners)
+    # the timer gives a huge slack when it finds no path at all
+    for name, slack in (("setup", setup), ("hold", hold)):
+        if not -10 < slack < 10:
+            raise SystemExit(f"flow: {name} slack of {slack} ns, so the timer found no constrained path")
 
     # the detailed router's count, and the antenna check that follows it
     logs = work / "logs/ihp-sg13g2/qp_logic/base"

@@ -6,7 +6,7 @@ source $::env(QP_LOGIC_SDC)
 # The DRT register is moved off the tree onto the clock pin's own net, since
 # its clock to drt delay must fit the phase-flip window and the tree's two
 # buffer levels take 0.32 ns of it at slow. The PRBS registers stay on the
-# tree, which only adds hold margin to the prbs to drt path.
+# tree, which moves that much of the prbs to drt path's setup margin to hold.
 set block [ord::get_db_block]
 set clock_net [[$block findBTerm clk] getNet]
 set net [[$block findBTerm drt] getNet]

@@ -28,7 +28,9 @@ set_input_delay -clock clk -clock_fall -min 0.0 $late_inputs
 # bridge, its ramp and the kit buffers either side) less the trail margin over
 # 0.3 ns and plus the lead margin over 0.3 ns that tx_prbs gave with it (trail,
 # lead: 0.557, 0.504 at typ, 0.378, 0.590 at slow, 0.611, 0.518 at fast). Fast
-# has no lower bound.
+# has no lower bound. The flip at the gates seems to land on LO edges, so the
+# margins can move by up to half an LO period more than the delay does (Design
+# notes, "qp_logic through the stock flow").
 #
 # A session with both corners loaded can hold one window only. It takes the
 # tighter upper end and no lower one, and flow/timing.tcl judges each corner

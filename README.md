@@ -2,7 +2,7 @@
 
 quoin-pulse is a BPSK impulse-radio UWB transmitter for the 3.1 to 5 GHz band, on IHP SG13G2 with sg13_lv devices at 1.2 V. It sends one quasi-Gaussian pulse in every period of a 400 MHz clock into the 100 ohm differential antenna port of a short-range radio. The data never touches the pulse path. It selects the phase of the external differential 4 GHz LO in a phase selector ahead of a passive four-nFET ring mixer, so a '1' and a '0' share one single-ended pulse and differ only in the LO phase that the mixer gates see.
 
-This is the third cut with the core drawn: every block is on transistors, the core (phase selector, both LO buffers, mixer and driver) is drawn in Magic on the kit's device generators, and the transmitter benches simulate its extraction. The real-number model, its spectrum and the logic flow are still to come (see Status).
+This is the third cut with the core drawn: every block is on transistors, the core (phase selector, both LO buffers, mixer and driver) is drawn in Magic on the kit's device generators, and the transmitter benches simulate its extraction. The logic goes through the kit's stock OpenROAD flow, and the transmitter benches take its routed clock-to-output delay at each corner. The real-number model and its spectrum are still to come (see Status).
 
 ## Block diagram
 
@@ -83,12 +83,12 @@ The plot is made by `make plots` (python/quoin_pulse/plots.py) from the typical 
 
 ## Using it
 
-The project needs the sign-off command `signoff`, installed on this machine, with ngspice 45, xschem, Magic, KLayout, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+The project needs the sign-off command `signoff`, installed on this machine, with ngspice 45, xschem, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with the stock flow under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
     make typ     # the whole transmitter at 1.2 V and 27 C, one PRBS-7 period
     make test    # the test command: the measurement tests, then signoff run on each configuration
 
-`make all` netlists the schematics, compiles the logic, draws the core's GDS with Magic (layout/core.tcl and one script per cell) and writes the finger-merged extraction that the benches simulate (`make merged`). `make corners` runs tx_prbs at typical, slow and fast, and `make mc` runs tx_sym on ten fixed-seed mismatch samples. `make layout` draws, checks and extracts the core (signoff/qp_core.toml: DRC, LVS, extraction, core_pulse and the planted layout fault), reruns tx_prbs, tx_s11 and tx_sym at typ on the extraction, and redraws doc/plots/core_layout.png. `make crossings` runs each block's shortest bench once at the thirteen crossings of the specification's ranges that CI does not run (benches/crossings.toml), then tx_sym with three mismatch samples at the three worst, and writes doc/crossings.md; it runs outside CI. `make model`, `make psd` and `make flow` stop with a message, since those parts are not built yet. CI (`.ci/run`) installs what it needs, builds the netlists, the logic and the layout from source and runs `make test`.
+`make all` netlists the schematics, compiles the logic, draws the core's GDS with Magic (layout/core.tcl and one script per cell) and writes the finger-merged extraction that the benches simulate (`make merged`). `make corners` runs tx_prbs at typical, slow and fast, and `make mc` runs tx_sym on ten fixed-seed mismatch samples. `make layout` draws, checks and extracts the core (signoff/qp_core.toml: DRC, LVS, extraction, core_pulse and the planted layout fault), reruns tx_prbs, tx_s11 and tx_sym at typ on the extraction, and redraws doc/plots/core_layout.png. `make crossings` runs each block's shortest bench once at the thirteen crossings of the specification's ranges that CI does not run (benches/crossings.toml), then tx_sym with three mismatch samples at the three worst, and writes doc/crossings.md; it runs outside CI. `make flow` runs qp_logic through the stock OpenROAD flow in build/flow (flow/run.sh), times each corner alone and rewrites the bridge delays that the transmitter benches take from it (spice/qp_logic_delays.spice); the flow bench in signoff runs the same script and fails when the committed delays differ from its run. `make model` and `make psd` stop with a message, since those parts are not built yet. CI (`.ci/run`) installs what it needs, builds the netlists, the logic and the layout from source and runs `make test`.
 
 ## Repository
 
@@ -97,18 +97,19 @@ The project needs the sign-off command `signoff`, installed on this machine, wit
 | cells | xschem leaves and their symbols |
 | spice | qp_core, the drawn core's netlist, and qp_tx, the transmitter top level |
 | layout | Magic Tcl scripts of the four drawn leaves and qp_core, the EXTBlock step for the resistors, and the layout plot |
-| rtl | qp_logic and the vector wrapper that d_cosim loads |
-| benches | ngspice decks, the crossing list, and da_tail.sh and startup.sh, which run their decks |
+| rtl | qp_logic, the vector wrapper that d_cosim loads, and the reset test |
+| flow | the OpenROAD configuration, SDC and hooks of qp_logic, the flow script and the generator of the bridge delays |
+| benches | ngspice decks, the crossing list, da_tail.sh and startup.sh, which run their decks, and logic_reset.sh, which runs the reset test in Icarus |
 | python/quoin_pulse | measurement code, the finger merge and the crossing record, with tests in python/tests |
 | signoff | the two configurations (quoin_pulse.toml for the transmitter, qp_core.toml for the drawn core), the copied limits and the pending list |
-| tests/faults | planted faults: one in the driver's start-up (schematic and layout), one in the core's layout |
+| tests/faults | planted faults: one in the driver's start-up (schematic and layout), one in the core's layout, one in the logic's reset |
 | doc | design review, design notes, crossings (generated by `make crossings`), plots |
 
 ## Status
 
 SIGNOFF OPEN for quoin_pulse: every row that the transistor benches judge is met at all three corners, on the extracted core where the specification asks for it, and SIGNOFF PASS for qp_core. What is open is listed in signoff/pending, which CI prints:
 
-- not built yet: the real-number model and its spectrum (bandwidth, band_low, band_high, model_agreement), the logic bench and reset test, the OpenROAD flow of qp_logic, and the planted faults for the model and the logic;
+- not built yet: the real-number model and its spectrum (bandwidth, band_low, band_high, model_agreement), the logic bench, and the planted fault for the model;
 - open cases outside CI's runs: the symmetry of the two symbols at slow under mismatch (slow_symmetry, 0.9483 least over nine of ten samples by hand), the envelope at the start of the gap at ss, -20 C, 1.08 V with the passives split (gap_floor, 5.0 to 5.6% of the peak, above the 5% the width code needs), and the schematics drawn with wires (schematic_wires, review case V5).
 
 The design review is in doc/design_review.rst, and each design failure met, with its cause and fix, in doc/design_notes.md.

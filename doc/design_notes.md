@@ -336,3 +336,14 @@ These stay in signoff/pending, each with its figure. Each attempt at them is rec
   - Cause, from pg_timing at ss_cold_low_split run by hand with PULSE, NBB, K1, GN and GK written out: when NBB stops the source, PULSE falls on its load alone for about 0.37 ns, until K1 has ramped down and GN turns the current-limited sink on, with the clamp GK 0.13 ns after it. At ss that passive fall is slowest, so PULSE reaches its 10% point just as the sink turns on and is still at about 2% when the gap starts 0.1 ns later.
   - Attempt 1 (not kept): MNCK, K1's starver, from 4 to 6 um and to 8 um, on scratch copies of the pg_timing deck. The IF tail at ss_cold_low_split fell from 5.89 to 2.65% (6 um) and 1.53% (8 um), but the sink also ends the pulse earlier at every corner: the IF width fell from 1.510 to 1.469 ns there, from 1.372 to 1.309 ns at typ and from 1.239 to 1.188 ns at ff_hot_high_split (6 um). The typical envelope would leave the plan's centre and ff_hot_high_split its band, and holding the width would take I0 about 5% lower, with the output source and the pulse amplitude, which copy I0. What is needed is a sink that starts on a level of PULSE rather than on a fixed delay, which is a change to the output stage for a later cut.
 - crossing_width, met since item 7: at ff_hot_high_split the envelope was 1.182 to 1.229 ns over three mismatch samples, under the architecture's 1.2 ns floor; with R1 and CSC of item 7 make crossings gives 1.201 to 1.261 ns (doc/crossings.md), so the row was taken off signoff/pending.
+
+## qp_logic through the stock flow
+
+The flow (`make flow`) times the routed logic at the kit's slow Liberty corner (1.08 V, 125 C) and its fast one (1.32 V, -40 C), each in its own session, with a 5% derate either way and RC from the platform's one set of extraction rules. The phase flip sets a window for clk to drt at each corner, which the SDC derives from the flip margins of the benches before the flow existed.
+
+1. The first run put clk to drt at 0.79 ns at slow (late, with the derate), against a window of 0.31 to 0.67 ns. The tree that the flow builds for eight registers has two buffer levels (0.32 ns), the register takes 0.31 ns and the output buffer 0.12 ns. The DRT register is now clocked from the clock pin's own net (flow/post_cts.tcl), and clk to drt is 0.378 to 0.422 ns at slow and 0.169 to 0.188 ns at fast.
+2. The windows at slow (0.31 to 0.67 ns) and fast (up to 0.49 ns) overlap only from 0.31 to 0.49 ns, since the pulse moves with the corner, and no register lands there at both corners. One window cannot serve a session with both corners loaded, so flow/timing.tcl judges each corner alone with its own, and the flow's session carries only the tighter upper end.
+3. The first run drove the clock port from a modelled sg13g2_buf_1, whose delay the benches' own clock buffer already stands for. The SDC gives the clock a 50 ps transition instead.
+4. At 25% utilisation the core was too narrow for the stock grid's TopMetal straps (PDN-0185), so the core is filled to 10%.
+5. The windows count the benches' kit buffers: sg13g2_buf_1 unloaded takes 55, 82 and 41 ps and sg13g2_buf_2 into 13 fF 79, 117 and 59 ps at typ, slow and fast (scratch ngspice runs of the kit's netlists). The same runs gave the flip-flop's clock to output at ss and 1.08 V as 0.29 ns at both -20 C and 125 C, so the Liberty's hot slow corner stands for the benches' cold one.
+6. At fast the flip margins hardly moved from those of the 150 ps bridge (trail 0.611 to 0.610 ns, lead 0.518 to 0.513 ns), although drt now reaches the phase selector 34 ps earlier (0.246 against 0.280 ns after the clock in a short scratch run of the transmitter at fast). At slow a bridge 132 ps later moved them by 128 and 144 ps. The flip at the mixer gates seems to land on LO edges rather than follow drt one for one, so the windows carry an error of up to half an LO period (125 ps), and the LO phase against the clock was not swept. The least margins with the routed delays, 0.446 ns at slow and 0.513 ns at fast, stay above 0.3 ns even 125 ps closer.
