@@ -130,10 +130,9 @@ model: all
 psd: all
 	signoff sim $(CONFIG) psd --corner $(CORNER)
 
-# qp_logic through the stock OpenROAD flow
+# qp_logic through the stock OpenROAD flow; rewrites the benches' bridge delays from it
 flow:
-	@echo "make $@: not built yet; it is listed in signoff/pending"
-	@exit 1
+	bash flow/run.sh --update
 
 clean:
 	rm -rf build
