@@ -4,113 +4,170 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -1400 -900 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -1400 -870 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -1400 -840 0 0 {name=p3 lab=D}
-C {ipin.sym} -1400 -810 0 0 {name=p4 lab=LOP}
-C {ipin.sym} -1400 -780 0 0 {name=p5 lab=LON}
-C {opin.sym} -1400 -750 0 0 {name=p6 lab=OUT1}
-C {opin.sym} -1400 -720 0 0 {name=p7 lab=OUT2}
-T {LO pin bias} -1400 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -1400 -500 0 0 {name=RPT w=0.5u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -1400 -530 0 1 {name=l8 lab=VDD}
-C {lab_pin.sym} -1400 -470 0 1 {name=l9 lab=LOP}
-T {8.9 k each, LOP at VDD/2 through 4.4 k (4.9 k at wcs)} -1340 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1400 -380 0 0 {name=RPB w=0.5u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -1400 -410 0 1 {name=l10 lab=LOP}
-C {lab_pin.sym} -1400 -350 0 1 {name=l11 lab=VSS}
-C {sg13g2_pr/rppd.sym} -900 -500 0 0 {name=RNT w=0.5u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -900 -530 0 1 {name=l12 lab=VDD}
-C {lab_pin.sym} -900 -470 0 1 {name=l13 lab=LON}
-T {same for LON} -840 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -900 -380 0 0 {name=RNB w=0.5u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -900 -410 0 1 {name=l14 lab=LON}
-C {lab_pin.sym} -900 -350 0 1 {name=l15 lab=VSS}
-T {Select driver} -1400 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -120 0 0 {name=MIAP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -1380 -150 0 1 {name=l16 lab=VDD}
-C {lab_pin.sym} -1420 -120 0 0 {name=l17 lab=D}
-C {lab_pin.sym} -1380 -90 0 1 {name=l18 lab=DN}
-C {lab_pin.sym} -1380 -120 0 1 {name=l19 lab=VDD}
-T {light load on the kit buffer} -1340 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1400 0 0 0 {name=MIAN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1380 -30 0 1 {name=l20 lab=DN}
-C {lab_pin.sym} -1420 0 0 0 {name=l21 lab=D}
-C {lab_pin.sym} -1380 30 0 1 {name=l22 lab=VSS}
-C {lab_pin.sym} -1380 0 0 1 {name=l23 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -120 0 0 {name=MIBP l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -980 -150 0 1 {name=l24 lab=VDD}
-C {lab_pin.sym} -1020 -120 0 0 {name=l25 lab=DN}
-C {lab_pin.sym} -980 -90 0 1 {name=l26 lab=DB}
-C {lab_pin.sym} -980 -120 0 1 {name=l27 lab=VDD}
-T {drives both select halves} -940 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 0 0 0 {name=MIBN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -980 -30 0 1 {name=l28 lab=DB}
-C {lab_pin.sym} -1020 0 0 0 {name=l29 lab=DN}
-C {lab_pin.sym} -980 30 0 1 {name=l30 lab=VSS}
-C {lab_pin.sym} -980 0 0 1 {name=l31 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -120 0 0 {name=MSBP l=0.13u w=11u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -580 -150 0 1 {name=l32 lab=VDD}
-C {lab_pin.sym} -620 -120 0 0 {name=l33 lab=DB}
-C {lab_pin.sym} -580 -90 0 1 {name=l34 lab=SB}
-C {lab_pin.sym} -580 -120 0 1 {name=l35 lab=VDD}
-T {wide pFET so SB rises as S falls} -540 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 0 0 0 {name=MSBN l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -580 -30 0 1 {name=l36 lab=SB}
-C {lab_pin.sym} -620 0 0 0 {name=l37 lab=DB}
-C {lab_pin.sym} -580 30 0 1 {name=l38 lab=VSS}
-C {lab_pin.sym} -580 0 0 1 {name=l39 lab=VSS}
-T {SB inverter} -540 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -120 0 0 {name=MTN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 -150 0 1 {name=l40 lab=DB}
-C {lab_pin.sym} -220 -120 0 0 {name=l41 lab=VDD}
-C {lab_pin.sym} -180 -90 0 1 {name=l42 lab=S}
-C {lab_pin.sym} -180 -120 0 1 {name=l43 lab=VSS}
-T {always-on gate, sized so S flips with SB} -140 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 0 0 0 {name=MTP l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 -30 0 1 {name=l44 lab=DB}
-C {lab_pin.sym} -220 0 0 0 {name=l45 lab=VSS}
-C {lab_pin.sym} -180 30 0 1 {name=l46 lab=S}
-C {lab_pin.sym} -180 0 0 1 {name=l47 lab=VDD}
-T {LO transmission gates} -1400 380 0 0 0.3 0.3 {}
-T {D = 1 connects LOP to OUT1 and LON to OUT2. All four are 5u/7.5u. Their mid-rail conduction at ss and -20 C sets the size, and wider only adds select load.} -1400 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1400 520 0 0 {name=M1N l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1380 490 0 1 {name=l58 lab=LOP}
-C {lab_pin.sym} -1420 520 0 0 {name=l59 lab=S}
-C {lab_pin.sym} -1380 550 0 1 {name=l60 lab=OUT1}
-C {lab_pin.sym} -1380 520 0 1 {name=l61 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1400 680 0 0 {name=M1P l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -1380 650 0 1 {name=l62 lab=LOP}
-C {lab_pin.sym} -1420 680 0 0 {name=l63 lab=SB}
-C {lab_pin.sym} -1380 710 0 1 {name=l64 lab=OUT1}
-C {lab_pin.sym} -1380 680 0 1 {name=l65 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 520 0 0 {name=M4N l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -980 490 0 1 {name=l66 lab=LON}
-C {lab_pin.sym} -1020 520 0 0 {name=l67 lab=SB}
-C {lab_pin.sym} -980 550 0 1 {name=l68 lab=OUT1}
-C {lab_pin.sym} -980 520 0 1 {name=l69 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1000 680 0 0 {name=M4P l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -980 650 0 1 {name=l70 lab=LON}
-C {lab_pin.sym} -1020 680 0 0 {name=l71 lab=S}
-C {lab_pin.sym} -980 710 0 1 {name=l72 lab=OUT1}
-C {lab_pin.sym} -980 680 0 1 {name=l73 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 520 0 0 {name=M2N l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -580 490 0 1 {name=l74 lab=LON}
-C {lab_pin.sym} -620 520 0 0 {name=l75 lab=S}
-C {lab_pin.sym} -580 550 0 1 {name=l76 lab=OUT2}
-C {lab_pin.sym} -580 520 0 1 {name=l77 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 680 0 0 {name=M2P l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -580 650 0 1 {name=l78 lab=LON}
-C {lab_pin.sym} -620 680 0 0 {name=l79 lab=SB}
-C {lab_pin.sym} -580 710 0 1 {name=l80 lab=OUT2}
-C {lab_pin.sym} -580 680 0 1 {name=l81 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 520 0 0 {name=M3N l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 490 0 1 {name=l82 lab=LOP}
-C {lab_pin.sym} -220 520 0 0 {name=l83 lab=SB}
-C {lab_pin.sym} -180 550 0 1 {name=l84 lab=OUT2}
-C {lab_pin.sym} -180 520 0 1 {name=l85 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 680 0 0 {name=M3P l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 650 0 1 {name=l86 lab=LOP}
-C {lab_pin.sym} -220 680 0 0 {name=l87 lab=S}
-C {lab_pin.sym} -180 710 0 1 {name=l88 lab=OUT2}
-C {lab_pin.sym} -180 680 0 1 {name=l89 lab=VDD}
+C {iopin.sym} -1000 -800 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -1000 -770 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -1000 600 0 0 {name=p3 lab=D}
+C {ipin.sym} -1000 -400 0 0 {name=p4 lab=LOP}
+C {ipin.sym} -1000 -200 0 0 {name=p5 lab=LON}
+C {opin.sym} 1800 200 0 0 {name=p6 lab=OUT1}
+C {opin.sym} 1800 140 0 0 {name=p7 lab=OUT2}
+T {LO pin bias} -1000 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -700 -460 0 1 {name=RPT w=0.5u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -700 -340 0 1 {name=RPB w=0.5u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -700 -490 1 0 {name=l1 lab=VDD}
+C {lab_pin.sym} -700 -310 1 1 {name=l2 lab=VSS}
+N -700 -430 -700 -400 {lab=LOP}
+N -700 -400 -700 -370 {lab=LOP}
+T {8.9 k each, LOP at VDD/2 through 4.4 k (4.9 k at wcs)} -685 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -450 -260 0 1 {name=RNT w=0.5u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -450 -140 0 1 {name=RNB w=0.5u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -450 -290 1 0 {name=l3 lab=VDD}
+C {lab_pin.sym} -450 -110 1 1 {name=l4 lab=VSS}
+N -450 -230 -450 -200 {lab=LON}
+N -450 -200 -450 -170 {lab=LON}
+T {same for LON} -435 -310 0 0 0.2 0.2 {}
+T {LO transmission gates} -100 -620 0 0 0.3 0.3 {}
+T {D = 1 connects LOP to OUT1 and LON to OUT2. All four are 5u/7.5u. Their mid-rail conduction at ss and -20 C sets the size, and wider only adds select load.} -100 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 0 0 0 {name=M1N l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 0 0 1 {name=M1P l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -100 0 0 1 {name=l5 lab=VSS}
+C {lab_pin.sym} 100 0 0 0 {name=l6 lab=VDD}
+N -100 -30 -100 -60 {lab=LOP}
+N -100 -60 0 -60 {lab=LOP}
+N 0 -60 100 -60 {lab=LOP}
+N 100 -60 100 -30 {lab=LOP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 0 {name=M4N l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 0 0 1 {name=M4P l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 0 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 560 0 0 0 {name=l8 lab=VDD}
+N 360 -30 360 -60 {lab=LON}
+N 360 -60 460 -60 {lab=LON}
+N 460 -60 560 -60 {lab=LON}
+N 560 -60 560 -30 {lab=LON}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M2N l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 1 {name=M2P l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 0 0 1 {name=l9 lab=VSS}
+C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=VDD}
+N 820 -30 820 -60 {lab=LON}
+N 820 -60 920 -60 {lab=LON}
+N 920 -60 1020 -60 {lab=LON}
+N 1020 -60 1020 -30 {lab=LON}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M3N l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 1 {name=M3P l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 0 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 1480 0 0 0 {name=l12 lab=VDD}
+N 1280 -30 1280 -60 {lab=LOP}
+N 1280 -60 1380 -60 {lab=LOP}
+N 1380 -60 1480 -60 {lab=LOP}
+N 1480 -60 1480 -30 {lab=LOP}
+N 0 -60 0 -400 {lab=LOP}
+N 460 -60 460 -200 {lab=LON}
+N 920 -60 920 -200 {lab=LON}
+N 1380 -60 1380 -400 {lab=LOP}
+N -1000 -400 -700 -400 {lab=LOP}
+N -700 -400 0 -400 {lab=LOP}
+N 0 -400 1380 -400 {lab=LOP}
+N -1000 -200 -450 -200 {lab=LON}
+N -450 -200 460 -200 {lab=LON}
+N 460 -200 920 -200 {lab=LON}
+N -100 30 -100 60 {lab=OUT1}
+N -100 60 0 60 {lab=OUT1}
+N 0 60 100 60 {lab=OUT1}
+N 100 60 100 30 {lab=OUT1}
+N 0 60 0 200 {lab=OUT1}
+N 360 30 360 60 {lab=OUT1}
+N 360 60 460 60 {lab=OUT1}
+N 460 60 560 60 {lab=OUT1}
+N 560 60 560 30 {lab=OUT1}
+N 460 60 460 200 {lab=OUT1}
+N 820 30 820 60 {lab=OUT2}
+N 820 60 920 60 {lab=OUT2}
+N 920 60 1020 60 {lab=OUT2}
+N 1020 60 1020 30 {lab=OUT2}
+N 920 60 920 140 {lab=OUT2}
+N 1280 30 1280 60 {lab=OUT2}
+N 1280 60 1380 60 {lab=OUT2}
+N 1380 60 1480 60 {lab=OUT2}
+N 1480 60 1480 30 {lab=OUT2}
+N 1380 60 1380 140 {lab=OUT2}
+N 0 200 460 200 {lab=OUT1}
+N 460 200 1800 200 {lab=OUT1}
+N 920 140 1380 140 {lab=OUT2}
+N 1380 140 1800 140 {lab=OUT2}
+C {lab_pin.sym} -140 0 0 0 {name=l13 lab=S}
+N 140 0 230 0 {lab=SB}
+N 230 0 320 0 {lab=SB}
+C {lab_wire.sym} 230 0 1 0 {name=l14 lab=SB}
+N 600 0 690 0 {lab=S}
+N 690 0 780 0 {lab=S}
+C {lab_wire.sym} 690 0 1 0 {name=l15 lab=S}
+N 1060 0 1150 0 {lab=SB}
+N 1150 0 1240 0 {lab=SB}
+C {lab_wire.sym} 1150 0 1 0 {name=l16 lab=SB}
+C {lab_pin.sym} 1520 0 0 1 {name=l17 lab=S}
+T {Select driver} -1000 400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 540 0 0 {name=MIAP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 660 0 0 {name=MIAN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 510 1 0 {name=l18 lab=VDD}
+C {lab_pin.sym} -780 540 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} -780 690 1 1 {name=l20 lab=VSS}
+C {lab_pin.sym} -780 660 0 1 {name=l21 lab=VSS}
+N -820 540 -820 600 {lab=D}
+N -820 600 -820 660 {lab=D}
+N -780 570 -780 600 {lab=DN}
+N -780 600 -780 630 {lab=DN}
+T {light load on the kit buffer} -700 515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -450 540 0 0 {name=MIBP l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -450 660 0 0 {name=MIBN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -430 510 1 0 {name=l22 lab=VDD}
+C {lab_pin.sym} -430 540 0 1 {name=l23 lab=VDD}
+C {lab_pin.sym} -430 690 1 1 {name=l24 lab=VSS}
+C {lab_pin.sym} -430 660 0 1 {name=l25 lab=VSS}
+N -470 540 -470 600 {lab=DN}
+N -470 600 -470 660 {lab=DN}
+N -430 570 -430 600 {lab=DB}
+N -430 600 -430 630 {lab=DB}
+T {drives both select halves} -350 515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=MSBP l=0.13u w=11u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MSBN l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 510 1 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 20 540 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 20 690 1 1 {name=l28 lab=VSS}
+C {lab_pin.sym} 20 660 0 1 {name=l29 lab=VSS}
+N -20 540 -20 600 {lab=DB}
+N -20 600 -20 660 {lab=DB}
+N 20 570 20 600 {lab=SB}
+N 20 600 20 630 {lab=SB}
+T {wide pFET so SB rises as S falls} 100 515 0 0 0.2 0.2 {}
+T {SB inverter} 100 635 0 0 0.2 0.2 {}
+N -1000 600 -820 600 {lab=D}
+N -780 600 -620 600 {lab=DN}
+N -620 600 -470 600 {lab=DN}
+C {lab_wire.sym} -620 600 1 0 {name=l30 lab=DN}
+N -430 600 -340 600 {lab=DB}
+N -340 600 -250 600 {lab=DB}
+N -250 600 -20 600 {lab=DB}
+C {lab_wire.sym} -340 600 1 0 {name=l31 lab=DB}
+N 20 600 300 600 {lab=SB}
+C {lab_pin.sym} 300 600 0 1 {name=l32 lab=SB}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 900 0 0 {name=MTN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 900 0 1 {name=MTP l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -140 900 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} -100 900 0 1 {name=l34 lab=VSS}
+C {lab_pin.sym} 140 900 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 100 900 0 0 {name=l36 lab=VDD}
+N -100 870 -100 840 {lab=DB}
+N -100 840 0 840 {lab=DB}
+N 0 840 100 840 {lab=DB}
+N 100 840 100 870 {lab=DB}
+N -250 600 -250 780 {lab=DB}
+N -250 780 0 780 {lab=DB}
+N 0 780 0 840 {lab=DB}
+N -100 930 -100 960 {lab=S}
+N -100 960 0 960 {lab=S}
+N 0 960 100 960 {lab=S}
+N 100 960 100 930 {lab=S}
+N 0 960 0 1000 {lab=S}
+N 0 1000 300 1000 {lab=S}
+C {lab_pin.sym} 300 1000 0 1 {name=l37 lab=S}
+T {always-on gate, sized so S flips with SB} 160 875 0 0 0.2 0.2 {}
