@@ -362,9 +362,16 @@ names; figures of crossings come from ``make crossings`` (doc/crossings.md).
      - The leaf schematics join their devices by net labels alone, so the
        signal paths cannot be read from the drawing.
      - low
-     - Open. The schematics are to be redrawn with wires in a later
-       change.
-     - Open (pending schematic_wires).
+     - qp_ps, qp_lobuf, qp_mixer and qp_da are redrawn with wires along
+       their signal paths. The mixer's four switches form a ring, the
+       driver's pair sits above its tail with the cascodes above it, and
+       each transmission gate of the phase selector is an nFET and a pFET
+       joined at both ends. Labels remain on supplies, bias nets and ports,
+       and on the select lines S and SB, since wiring them to all eight
+       gates would cross the LO and output wires. Every leaf netlists to
+       the same devices on the same nets as before. qp_pg is still joined
+       by labels.
+     - LVS of qp_core and its four leaves in ``signoff/qp_core.toml``.
    * - W1
      - Magic extracts one device per finger, so the first cut's core would
        have grown from 50 instances to about 370 and tx_prbs at fast to
