@@ -8,6 +8,7 @@ cd "$SIGNOFF_DIR"
 source "$root/model/blocks.sh"
 ln -sfn "$root/build/rtl/qp_logic.vvp" qp_logic.vvp
 ln -sfn "$root/benches/tx_common.spice" tx_common.spice
+ln -sfn "$root/spice/qp_logic_delays.spice" qp_logic_delays.spice
 
 # tx_sym on the transistors, without mismatch, beside the block benches
 {

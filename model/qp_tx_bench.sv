@@ -13,7 +13,7 @@ module qp_tx_bench;
     localparam real LO_HZ        = 4.0e9;
     localparam real LO_AMPLITUDE = 0.632;
     localparam real PI           = 3.14159265358979;
-    // the logic's clock to output and the bridge and buffer into qp_ps, as in the transmitter benches
+    // about the logic's clock to output and drt's buffer into qp_ps at typical; the flip's place in the gap does not move the pulse
     localparam real DRT_DELAY    = 180.0;
     localparam real LEAD         = 60000.0;
     localparam int  PRBS_PULSES  = 127 * 64;
