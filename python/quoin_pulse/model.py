@@ -463,6 +463,14 @@ def build(folder, root, vdd):
     return info
 
 
+def vpp_error(model_mv, circuit_mv):
+    """The model's peak-to-peak against the transistors' in dB, and its size."""
+    if model_mv <= 0 or circuit_mv <= 0:
+        raise MeasurementError("a least peak-to-peak of zero or less can't be compared")
+    ratio = 20 * math.log10(model_mv / circuit_mv)
+    return abs(ratio), ratio
+
+
 def agreement(folder, root, vdd, transistors="tx_sym.dat", lead=60e-9):
     """The model's least peak-to-peak on the tx_sym pattern against the transistors'."""
     from .__main__ import tx_sym
@@ -475,9 +483,9 @@ def agreement(folder, root, vdd, transistors="tx_sym.dat", lead=60e-9):
     if model["errors"] or circuit["errors"]:
         raise MeasurementError(f"wrong pulses on the tx_sym pattern: {model['errors']} on the model, "
                                f"{circuit['errors']} on the transistors")
-    error = 20 * math.log10(model["vpp_min_mv"] / circuit["vpp_min_mv"])
+    size, ratio = vpp_error(model["vpp_min_mv"], circuit["vpp_min_mv"])
     timing = info["timing_error"]
-    return [("vpp_error_db", abs(error)), ("vpp_ratio_db", error),
+    return [("vpp_error_db", size), ("vpp_ratio_db", ratio),
             ("model_vpp_mv", model["vpp_min_mv"]), ("transistor_vpp_mv", circuit["vpp_min_mv"]),
             ("model_correlation", model["correlation"]),
             ("lo_phase_error_ps", timing["phase_ps"]), ("lo_duty_error_pct", timing["duty_pct"]),
