@@ -26,8 +26,10 @@ First review
      - high
      - The qp_pg output stage limits its current, so the IF edges take
        0.4 to 0.5 ns and the pulse is quasi-Gaussian.
-     - ``pg_timing`` prints rise_ns and fall_ns at every corner. The
-       spectrum run (psd) is not built yet.
+     - ``pg_timing`` prints rise_ns and fall_ns at every corner, and the
+       rows bandwidth, band_low and band_high on ``psd`` at every corner
+       (1.218 GHz least, 3.297 to 4.686 GHz, in ``make test`` at commit
+       3f409a6).
    * - R2
      - Mixer gates biased at V_T with a coupling ratio of 0.85 top out at
        V_T + 0.46 V at 1.08 V, so the switches clip a 0.5 V IF at slow.
@@ -43,8 +45,9 @@ First review
      - medium
      - qp_da has a tail current source, so the common mode moves only the
        tail node.
-     - ``tx_prbs`` prints first_mv and last_mv. The model agreement row is
-       not built yet.
+     - ``tx_prbs`` prints first_mv and last_mv, and row model_agreement on
+       ``model``, whose driver is fitted on the real mixer's output (0.80 dB
+       most, at slow, in ``make test`` at commit 3f409a6).
    * - R4
      - The NOR pulse is min(delta, T - delta), so a delta of 1.65 ns at
        400 MHz gives 0.85 ns.
@@ -148,11 +151,13 @@ the shortest run that shows it.
        drt at 0.79 ns in the first run. The bridge of the transistor benches takes the routed clock
        to register output delay at each corner (0.282, 0.177 and 0.116 ns at
        slow, typ and fast), chosen by the kit's corner section.
-     - Row flip_margin on ``tx_prbs`` with the routed delays: 0.446 ns least
-       at slow and 0.513 ns at fast (signoff sim at commit faa71e6), rows
-       flow_setup and flow_hold on ``flow``, whose slack counts the window,
-       and the flow bench, which fails when the committed delays differ
-       from its run.
+     - Row flip_margin on ``tx_prbs`` with the routed delays: 0.503, 0.446
+       and 0.513 ns least at typ, slow and fast in ``make test`` at commit
+       3f409a6 (0.446 and 0.513 ns at slow and fast in signoff sim at
+       faa71e6 before it), rows flow_setup and flow_hold on ``flow``, whose
+       slack counts the window (0.248 and 0.068 ns in the same run), and
+       the flow bench, which fails when the committed delays differ from
+       its run.
    * - S4
      - Only the leaves would be checked for DRC and LVS, so a missing or
        shorted connection, or an unmatched coupling, between blocks in the
@@ -333,8 +338,9 @@ names; figures of crossings come from ``make crossings`` (doc/crossings.md).
        held source, and its reference no longer follows the rppd corner or
        the threshold. With R1 and CSC set on the extracted core, the
        signoff run gives 1.377 to 1.386 ns at typ.
-     - Row envelope_width at the three corners, and the envelope widths of
-       tx_sym at the worst crossings. The spectrum (psd) is not built yet.
+     - Row envelope_width at the three corners, the envelope widths of
+       tx_sym at the worst crossings, and the rows bandwidth and band_low on
+       ``psd`` at every corner (lower edge 3.297 GHz least).
    * - V2
      - The driver's reference loop had oscillated and its margin was taken
        only on a flat scratch copy, so a later change would pass CI unseen.
@@ -379,7 +385,10 @@ names; figures of crossings come from ``make crossings`` (doc/crossings.md).
        gates would cross the LO and output wires. Every leaf netlists to
        the same devices on the same nets as before. qp_pg is still joined
        by labels.
-     - LVS of qp_core and its four leaves in ``signoff/qp_core.toml``.
+     - LVS of qp_core and its four leaves in ``signoff/qp_core.toml``:
+       match, SIGNOFF PASS in ``make test`` at commit 3f409a6, with the
+       redrawn leaves' netlists compared device by device with the old
+       ones (same devices on the same nets).
    * - W1
      - Magic extracts one device per finger, so the first cut's core would
        have grown from 50 instances to about 370 and tx_prbs at fast to

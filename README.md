@@ -2,18 +2,11 @@
 
 quoin-pulse is a BPSK impulse-radio UWB transmitter for the 3.1 to 5 GHz band, on IHP SG13G2 with sg13_lv devices at 1.2 V. It sends one quasi-Gaussian pulse in every period of a 400 MHz clock into the 100 ohm differential antenna port of a short-range radio. The data never touches the pulse path. It selects the phase of the external differential 4 GHz LO in a phase selector ahead of a passive four-nFET ring mixer, so a '1' and a '0' share one single-ended pulse and differ only in the LO phase that the mixer gates see.
 
-This is the third cut with the core drawn: every block is on transistors, the core (phase selector, both LO buffers, mixer and driver) is drawn in Magic on the kit's device generators, and the transmitter benches simulate its extraction. The logic goes through the kit's stock OpenROAD flow, and the transmitter benches take its routed clock-to-output delay at each corner. The real-number model and its spectrum are still to come (see Status).
+Every block is on transistors, and the core (phase selector, both LO buffers, mixer and driver) is drawn in Magic on the kit's device generators, so the transmitter benches simulate its extraction. A real-number SystemVerilog model, built at each corner from the blocks' own benches, gives the long PRBS spectrum and carries the logic's self-checking bench. The logic goes through the kit's stock OpenROAD flow, and the transmitter benches take its routed clock-to-output delay at each corner. The datasheet, doc/datasheet.md, has the pins, the operating conditions and every result with the run that made it.
 
-## Block diagram
+## Blocks
 
-```
-CLK ───┬───────────► qp_pg ──── PULSE ────────────► IFP ┐
-       │               ▲ VCTRL                 VSS ─► IFN │
-       │                                                  qp_mixer ─ RFP, RFN ─► qp_da ─ OUTP, OUTN ─► 100 Ω port
-       └─► qp_logic ─ DRT ─► qp_ps ─ OUT1 ─► qp_lobuf ─ LOA ─►│                      │
-DATA, MODE, RST_N ─┘           ▲   └─ OUT2 ─► qp_lobuf ─ LOB ─►┘          1.5 nH tank inductors, Q = 10
-                           LOP, LON
-```
+The block diagram, pins and operating conditions are in doc/datasheet.md.
 
 | Block | What it is |
 |---|---|
@@ -29,53 +22,15 @@ DATA, MODE, RST_N ─┘           ▲   └─ OUT2 ─► qp_lobuf ─ LOB ─
 
 The layout plot is drawn from build/layout/qp_core.gds by layout/plot_layout.py (KLayout's Python module), which `make layout` runs.
 
-## Pins
-
-| Pin | Direction | Level |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V |
-| CLK | in | 400 MHz square, 0 to VDD |
-| RST_N | in | low resets the logic: DRT low, PRBS loaded with all ones |
-| DATA | in | the bit sent in MODE = 0; it may change on the falling clock edge |
-| MODE | in | 0 sends DATA, 1 sends the internal PRBS-7 (x^7 + x^6 + 1), which advances only while MODE is high |
-| LOP, LON | in | 4 GHz differential LO, 0 dBm into 50 ohm each side, AC-coupled; biased inside at VDD/2 |
-| VCTRL | in | 0.3 V, the same at every corner, from at most 1 kohm. It sinks about 3 uA with the clock running (1.4 uA with it stopped), and a higher VCTRL lengthens the pulse. The width needs a running clock: the switched capacitor that sets half of qp_pg's ramp current carries nothing without it, and at 500 MHz it carries 25% more, so the envelope narrows to 1.25 ns at typ |
-| OUTP, OUTN | out | to 1.5 nH tank inductors at VDD and the AC-coupled 100 ohm differential port |
-
-A '1' connects LOP to OUT1 and LON to OUT2 in the phase selector. Bit k is launched on clock rise k and its pulse follows in the same period.
-
 ## Results
 
-Every figure below is from one run of `make test` on 2026-12-22 at commit d7f8249 (`signoff run` of signoff/qp_core.toml and signoff/quoin_pulse.toml), unless a line names another run. Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives.
+doc/datasheet.md has the specification's rows at each corner, from one run of `make test` (`.ci/run` in a clean clone) at commit 3f409a6 on 2026-12-22, with the curves and the crossings. In that run every binding row is met at typ, slow and fast, on the extracted core where the specification asks for it and on the model for the spectrum, and both configurations end in SIGNOFF PASS: quoin_pulse with 38 of 38 specification items and its three planted faults caught, qp_core with DRC, LVS, extraction, core_pulse and its layout fault. The low-band stretch row misses at fast (29.6 dB against 30 dB).
 
-The view column says what was simulated. "Extracted" means the finger-merged Magic extraction of the drawn core with its wiring capacitance (qp_core, in the transmitter benches) or of the drawn leaf (in the block benches); qp_pg and the logic's buffers are simulated from their schematics in every bench, since they are not drawn. The run's cells.spice of each bench says "qp_core, extracted by the project". The specification holds output_vpp, correlation, residual_lo and s11 to the extracted core, and they are judged on it.
-
-| Row | Limit | typ | slow | fast | View | Bench |
-|---|---|---|---|---|---|---|
-| function_typ, function: wrong or missing pulses in one PRBS-7 period | 0 | 0 | 0 | 0 | extracted core | tx_prbs |
-| output_vpp: least differential peak-to-peak | at least 300 mV | 421 mV | 388 mV | 414 mV | extracted core | tx_prbs |
-| envelope_width: 10%-10% width of every pulse | 1.1 to 1.8 ns | 1.377 to 1.386 ns | 1.480 to 1.533 ns | 1.289 to 1.306 ns | extracted core | tx_prbs |
-| flip_margin (project row): before and after each flip, least | at least 0.3 ns | 0.557, 0.504 ns | 0.378, 0.590 ns | 0.611, 0.518 ns | extracted core | tx_prbs |
-| residual_lo: pulse peak over residual LO in the gap | at least 20 dB | 46.5 dB | 40.2 dB | 48.3 dB | extracted core | tx_prbs |
-| power at 400 MHz, PRBS-7 | at most 20 mW | 14.6 mW | (12.8 mW) | (16.6 mW) | extracted core | tx_prbs |
-| correlation, ten mismatch samples | at least 0.95 | 0.99912 least | | | extracted core | tx_sym |
-| s11, 3.5 to 4.5 GHz | at most -10 dB | -14.95 dB | -13.99 dB | -13.42 dB | extracted core | tx_s11 |
-| lobuf_stability: phase margin | at least 60 deg | 110.3 deg | 102.7 deg | 94.1 deg | extracted qp_lobuf | lobuf_loop |
-| startup: settling after the supply ramp, LO at once and LO late | at most 200 ns | 72, 155 ns | 70, 157 ns | 85, 150 ns | extracted core | startup |
-| prf500_function, prf500_vpp (stretch) | 0, at least 300 mV | 0, 458 mV | | | extracted core | tx_prbs at prf_mhz=500 |
-| bandwidth, band_low, band_high, model_agreement, logic and flow rows | | not measured: not built yet | | | | |
-
-The power limit is set at typ only; the slow and fast figures are printed for reference. At 500 MHz the envelope is 1.249 to 1.254 ns and the flip margins 0.304 and 0.393 ns at typ.
-
-The same run judges the project's own rows, all met: qp_pg delta 0.924 / 0.900 / 0.919 ns at typ / slow / fast, 0.878 ns at fast with 1.08 V and 0.929 ns at slow with 1.32 V, and 0.879 to 0.960 ns (sigma 19 ps) over 30 fixed-seed mismatch samples at typ (0.75 to 1.1), qp_pg's and the driver's references after a 10 us supply ramp equal to a normal start, driver tail current 9.47 mA least (at least 6.4), reference loop 78.7 degrees least (at least 60), steering 78.4% most (at most 90), 31.4 mV least saturation margin, the last pulses of each start-up run 398 mV least with the right polarity, driver common-mode damping 5.98 mS least and decay 0.37 ns most, mixer switch overdrive 406 mV least, and the output common mode in the gaps 21.0 mV most (at most 25).
-
-signoff/qp_core.toml, in the same run: SIGNOFF PASS. The core and its four leaves are DRC clean in the kit's deck and match in LVS, core_pulse on the extracted core gives no wrong pulses and a residual LO of 38.9 dB least (at least 35, project row), and the planted layout fault is caught by LVS.
+The same run judges the project's own rows, all met: qp_pg delta 0.924 / 0.900 / 0.919 ns at typ / slow / fast, 0.878 ns at fast with 1.08 V and 0.929 ns at slow with 1.32 V, and 0.879 to 0.960 ns over 30 fixed-seed mismatch samples at typ (0.75 to 1.1), qp_pg's and the driver's references after a 10 us supply ramp equal to a normal start, driver tail current 9.47 mA least (at least 6.4), reference loop 78.7 degrees least (at least 60), steering 78.4% most (at most 90), 31.4 mV least saturation margin, the last pulses of each start-up run 398 mV least with the right polarity, driver common-mode damping 5.98 mS least and decay 0.37 ns most, mixer switch overdrive 406 mV least, flip margin 0.446 ns least (at slow), no wrong pulse among the eight known DATA bits, and the output common mode in the gaps 20.8 mV most (at most 25).
 
 Figures beside them on the schematics. Before the core was drawn, the third cut of qp_pg with the leaves' schematics and estimated wire loads gave (signoff sim by hand; design notes, "qp_pg, third cut"): output_vpp 455 / 397 / 469 mV, envelope 1.363 to 1.367 / 1.493 to 1.540 / 1.270 to 1.281 ns, residual LO 50.6 / 42.1 / 51.7 dB, power 13.55 mW at typ and correlation 0.9975 least at typ. Those runs had R1 = 60 kohm and CSC = 42 fF; on the extracted core that qp_pg gave 1.345 to 1.350 ns at typ, and R1 and CSC were changed to centre it (design notes, "Integration of the drawn core", item 7).
 
-CPU time of tx_prbs on the extracted core, ngspice's total analysis time on one thread in the same run: 712 s at typ, 527 s at slow, 731 s at fast and 548 s at typ with a 500 MHz clock. The whole `make test` took about 18 minutes of wall time on 8 cores.
-
-The crossings of the specification's ranges that CI does not run are in doc/crossings.md (`make crossings` at commit 57a3714, whose circuits are those of d7f8249). Every block row is met at all thirteen; tx_sym at the three worst gives envelopes of 1.201 to 1.261 ns at ff, 85 C, 1.32 V with bcs resistors and wcs capacitors and 1.408 to 1.486 ns at ss, 85 C, 1.08 V, bcs, with both flip margins at least 0.44 ns, while at ss, -20 C, 1.08 V with wcs resistors and bcs capacitors all three samples stop at the gap floor (pending gap_floor).
+CPU time in the same run, ngspice's total analysis time on one thread: tx_prbs took 922 s at typ, 693 s at slow, 981 s at fast and 456 s at typ with a 500 MHz clock, with the 8 cores shared by up to sixteen simulations. The whole `make test` took 34 minutes of wall time.
 
 ![One frame of a '1' and a '0' at the output, with their envelopes, and PULSE](doc/plots/pulses_typ.png)
 
@@ -88,7 +43,7 @@ The project needs the sign-off command `signoff`, installed on this machine, wit
     make typ     # the whole transmitter at 1.2 V and 27 C, one PRBS-7 period
     make test    # the test command: the measurement tests, then signoff run on each configuration
 
-`make all` netlists the schematics, compiles the logic, draws the core's GDS with Magic (layout/core.tcl and one script per cell) and writes the finger-merged extraction that the benches simulate (`make merged`). `make corners` runs tx_prbs at typical, slow and fast, and `make mc` runs tx_sym on ten fixed-seed mismatch samples. `make layout` draws, checks and extracts the core (signoff/qp_core.toml: DRC, LVS, extraction, core_pulse and the planted layout fault), reruns tx_prbs, tx_s11 and tx_sym at typ on the extraction, and redraws doc/plots/core_layout.png. `make crossings` runs each block's shortest bench once at the thirteen crossings of the specification's ranges that CI does not run (benches/crossings.toml), then tx_sym with three mismatch samples at the three worst, and writes doc/crossings.md; it runs outside CI. `make flow` runs qp_logic through the stock OpenROAD flow in build/flow (flow/run.sh), times each corner alone and rewrites the bridge delays that the transmitter benches take from it (spice/qp_logic_delays.spice); the flow bench in signoff runs the same script and fails when the committed delays differ from its run. `make model` and `make psd` stop with a message, since those parts are not built yet. CI (`.ci/run`) installs what it needs, builds the netlists, the logic and the layout from source and runs `make test`.
+`make all` netlists the schematics, compiles the logic, draws the core's GDS with Magic (layout/core.tcl and one script per cell) and writes the finger-merged extraction that the benches simulate (`make merged`). `make corners` runs tx_prbs at typical, slow and fast, and `make mc` runs tx_sym on ten fixed-seed mismatch samples. `make layout` draws, checks and extracts the core (signoff/qp_core.toml: DRC, LVS, extraction, core_pulse and the planted layout fault), reruns tx_prbs, tx_s11 and tx_sym at typ on the extraction, and redraws doc/plots/core_layout.png. `make crossings` runs each block's shortest bench once at the thirteen crossings of the specification's ranges that CI does not run (benches/crossings.toml), then tx_sym with three mismatch samples at the three worst, and writes doc/crossings.md; it runs outside CI. `make flow` runs qp_logic through the stock OpenROAD flow in build/flow (flow/run.sh), times each corner alone and rewrites the bridge delays that the transmitter benches take from it (spice/qp_logic_delays.spice); the flow bench in signoff runs the same script and fails when the committed delays differ from its run. `make model` runs the model bench at one corner (`make model CORNER=slow`; typ by default): the model's block benches (model/blocks), the model built from them, and the tx_sym pattern on the model and on the extracted core. `make psd` runs 127 x 64 PRBS-7 pulses on the model at one corner and prints the spectrum's -10 dB band and its low-band level. The model runs in Icarus Verilog, which takes about two minutes for the long PRBS at the model's 5 ps step, so Verilator was not needed. `make plots` redraws the datasheet's curves from the last `make test`. CI (`.ci/run`) installs what it needs, builds the netlists, the logic and the layout from source and runs `make test`.
 
 ## Repository
 
@@ -97,19 +52,17 @@ The project needs the sign-off command `signoff`, installed on this machine, wit
 | cells | xschem leaves and their symbols |
 | spice | qp_core, the drawn core's netlist, and qp_tx, the transmitter top level |
 | layout | Magic Tcl scripts of the four drawn leaves and qp_core, the EXTBlock step for the resistors, and the layout plot |
-| rtl | qp_logic, the vector wrapper that d_cosim loads, and the reset test |
+| rtl | qp_logic, the vector wrapper that d_cosim loads, the reset test and the logic's bench around the model |
+| model | the real-number model of the transmitter, its bench and its block benches |
 | flow | the OpenROAD configuration, SDC and hooks of qp_logic, the flow script and the generator of the bridge delays |
-| benches | ngspice decks, the crossing list, da_tail.sh and startup.sh, which run their decks, and logic_reset.sh, which runs the reset test in Icarus |
-| python/quoin_pulse | measurement code, the finger merge and the crossing record, with tests in python/tests |
+| benches | ngspice decks, the crossing list, and the command benches: da_tail.sh and startup.sh, which run their decks, model.sh, psd.sh and logic_tb.sh, which build the model and run it, and logic_reset.sh, which runs the reset test in Icarus |
+| python/quoin_pulse | measurement code, the model's parameters, the spectrum, the finger merge, the crossing record and the datasheet plots, with tests in python/tests |
 | signoff | the two configurations (quoin_pulse.toml for the transmitter, qp_core.toml for the drawn core), the copied limits and the pending list |
-| tests/faults | planted faults: one in the driver's start-up (schematic and layout), one in the core's layout, one in the logic's reset |
-| doc | design review, design notes, crossings (generated by `make crossings`), plots |
+| tests/faults | planted faults: one in the driver's start-up (schematic and layout), one in qp_pg's reference capacitor that the spectrum catches, one in the core's layout, one in the logic's reset |
+| doc | datasheet, design review, design notes, crossings (generated by `make crossings`), plots |
 
 ## Status
 
-SIGNOFF OPEN for quoin_pulse: every row that the transistor benches judge is met at all three corners, on the extracted core where the specification asks for it, and SIGNOFF PASS for qp_core. What is open is listed in signoff/pending, which CI prints:
-
-- not built yet: the real-number model and its spectrum (bandwidth, band_low, band_high, model_agreement), the logic bench, and the planted fault for the model;
-- open cases outside CI's runs: the symmetry of the two symbols at slow under mismatch (slow_symmetry, 0.9483 least over nine of ten samples by hand), the envelope at the start of the gap at ss, -20 C, 1.08 V with the passives split (gap_floor, 5.0 to 5.6% of the peak, above the 5% the width code needs), and the schematics drawn with wires (schematic_wires, review case V5).
+SIGNOFF PASS for quoin_pulse and for qp_core. What is still open is listed in signoff/pending, which CI prints. Both items are cases that CI does not run: the symmetry of the two symbols at slow under mismatch (slow_symmetry, 0.9483 least over nine of ten samples by hand) and the envelope at the start of the gap at ss, -20 C, 1.08 V with the passives split (gap_floor, 5.0 to 5.6% of the peak, above the 5% that the width code needs).
 
 The design review is in doc/design_review.rst, and each design failure met, with its cause and fix, in doc/design_notes.md.

@@ -362,7 +362,7 @@ Failures met while building it (by hand with signoff sim model at the three corn
 4. The pulse table was first taken after 37.5 ns, as pg_timing does, and the transmitter's PULSE was still rising then: its mean peak went from 0.341 V at 40 ns to 0.355 V at 55 ns (tx_sym at typ). The table is now taken after 62.5 ns, past the transmitter benches' 60 ns lead-in, which moved the model up by 0.17 to 0.18 dB at every corner.
 5. qp_ps's state first followed DRT only on a change, so a model with DRT held high (the logic bench's reference) sent '0' pulses. The state is now a delayed copy of DRT.
 
-With these, the model's least peak-to-peak on the tx_sym pattern is 0.38 dB under the extracted core at typ, 0.71 dB under at slow and 0.20 dB under at fast (signoff sim model, by hand). It stays under at every corner, and what is left is mostly the mixer in pulse mode: the table already holds the sag that charging the RF nodes puts on PULSE, and the model's RF nodes charge through the switches once more.
+With these, the model's least peak-to-peak on the tx_sym pattern is 0.38 dB under the extracted core at typ, 0.71 dB under at slow and 0.20 dB under at fast (signoff sim model, by hand, with the fixed 150 ps bridge), and 0.38, 0.80 and 0.20 dB under in `make test` at commit 3f409a6, where the routed logic delays raised the slow corner's transistor figure from 388.9 to 392.9 mV. It stays under at every corner, and what is left is mostly the mixer in pulse mode: the table already holds the sag that charging the RF nodes puts on PULSE, and the model's RF nodes charge through the switches once more.
 
 ## qp_logic through the stock flow
 
