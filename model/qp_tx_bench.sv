@@ -12,17 +12,16 @@ module qp_tx_bench;
 
     localparam real LO_HZ        = 4.0e9;
     localparam real LO_AMPLITUDE = 0.632;
-    localparam real PI           = 3.14159265358979;
     // about the logic's clock to output and drt's buffer into qp_ps at typical; the flip's place in the gap does not move the pulse
     localparam real DRT_DELAY    = 180.0;
     localparam real LEAD         = 60000.0;
     localparam int  PRBS_PULSES  = 127 * 64;
     localparam logic [15:0] SYMBOLS = 16'b1100_1011_1000_1010;
 
-    logic clk = 1'b0, rst_n = 1'b0, data = 1'b0, mode = 1'b0;
+    logic clk, rst_n = 1'b0, data = 1'b0, mode = 1'b0;
     logic drt, drt_late, select;
     bit   direct = 1'b0;
-    real  lop = 0.0, lon = 0.0;
+    real  lop, lon;
     real  out, pulse, out1, out2, loa, lob;
 
     qp_logic logic_block (.clk, .rst_n, .data_in(data), .mode, .drt);
@@ -31,25 +30,11 @@ module qp_tx_bench;
 
     qp_tx_model dut (.clk, .drt(select), .lop, .lon, .out, .pulse, .out1, .out2, .loa, .lob);
 
-    // LO at the value it has at the model's next step; the pulse table sets its phase to the clock
+    // the pulse table sets the LO's phase to the clock
     real advance = LO_ADVANCE;
 
-    always begin
-        lop = LO_AMPLITUDE * $sin(2.0 * PI * LO_HZ * ($realtime + STEP / 2.0 + advance) * 1.0e-12);
-        lon = -lop;
-        #(STEP);
-    end
-
-    // clock from the first period on
-    initial begin
-        #(CLOCK_PERIOD);
-        forever begin
-            clk = 1'b1;
-            #(CLOCK_PERIOD / 2.0);
-            clk = 1'b0;
-            #(CLOCK_PERIOD / 2.0);
-        end
-    end
+    qp_tx_sources #(.STEP(STEP), .CLOCK_PERIOD(CLOCK_PERIOD), .LO_HZ(LO_HZ), .LO_AMPLITUDE(LO_AMPLITUDE))
+        sources (.advance, .clk, .lop, .lon);
 
     // IF record of the LO block bench, one value a model step from its first time
     real forced_if = 0.0;

@@ -10,17 +10,16 @@ module qp_logic_tb;
 
     localparam real LO_HZ        = 4.0e9;
     localparam real LO_AMPLITUDE = 0.632;
-    localparam real PI           = 3.14159265358979;
     localparam real DRT_DELAY    = 180.0;
     // frames start this long after their clock rise, past the previous pulse's tail
     localparam real FRAME_OFFSET = 600.0;
     localparam int  LEAD_FRAMES  = 24;
     localparam int  SEED         = 20261222;
 
-    logic clk = 1'b0, rst_n = 1'b0, data = 1'b0, mode = 1'b0;
+    logic clk, rst_n = 1'b0, data = 1'b0, mode = 1'b0;
     logic drt, drt_late;
     logic one = 1'b1;
-    real  lop = 0.0, lon = 0.0;
+    real  lop, lon;
     real  out, pulse, out1, out2, loa, lob;
     real  ref_out, ref_pulse, ref_out1, ref_out2, ref_loa, ref_lob;
 
@@ -31,21 +30,8 @@ module qp_logic_tb;
     qp_tx_model reference (.clk, .drt(one), .lop, .lon, .out(ref_out), .pulse(ref_pulse), .out1(ref_out1),
                            .out2(ref_out2), .loa(ref_loa), .lob(ref_lob));
 
-    always begin
-        lop = LO_AMPLITUDE * $sin(2.0 * PI * LO_HZ * ($realtime + STEP / 2.0 + LO_ADVANCE) * 1.0e-12);
-        lon = -lop;
-        #(STEP);
-    end
-
-    initial begin
-        #(CLOCK_PERIOD);
-        forever begin
-            clk = 1'b1;
-            #(CLOCK_PERIOD / 2.0);
-            clk = 1'b0;
-            #(CLOCK_PERIOD / 2.0);
-        end
-    end
+    qp_tx_sources #(.STEP(STEP), .CLOCK_PERIOD(CLOCK_PERIOD), .LO_HZ(LO_HZ), .LO_AMPLITUDE(LO_AMPLITUDE))
+        sources (.advance(LO_ADVANCE), .clk, .lop, .lon);
 
     // Expected bit at each clock rise, from the pins alone: reset sends 0 and
     // reloads the PRBS, which advances only with MODE high. Reset is asserted

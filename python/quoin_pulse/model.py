@@ -346,7 +346,8 @@ def parameters(folder, vdd, corrections=None):
 def compile_model(folder, root):
     """Icarus build of the logic, the model and its bench against this folder's parameters."""
     root = Path(root)
-    sources = [root / "rtl" / "qp_logic.sv", root / "model" / "qp_tx_model.sv", root / "model" / "qp_tx_bench.sv"]
+    sources = [root / "rtl" / "qp_logic.sv", root / "model" / "qp_tx_model.sv", root / "model" / "qp_tx_sources.sv",
+               root / "model" / "qp_tx_bench.sv"]
     command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(Path(folder) / "model.vvp"), *map(str, sources)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or result.stderr.strip():
