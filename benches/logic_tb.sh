@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# qp_logic's self-checking bench around the model, which is built from the
-# block benches at the corner signoff gives (typical, as the bench has none).
+# qp_logic's self-checking bench around the model, built at typical
 set -euo pipefail
 
 root=$PWD

@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# The model against the transistors at one corner: the block benches, the model
-# built from them, then the tx_sym pattern on the model and on the transistors.
+# The model against the extracted core on the tx_sym pattern, at one corner
 set -euo pipefail
 
 root=$PWD

@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# Long PRBS spectrum on the model at one corner: the block benches, the model
-# built from them, 127 x 64 PRBS-7 pulses with the LO at 4 GHz, and a Welch spectrum.
-# The CPU times of the two steps go to cpu_time.log.
+# Long PRBS spectrum on the model at one corner; CPU times go to cpu_time.log
 set -euo pipefail
 
 root=$PWD

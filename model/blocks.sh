@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
-# Block benches of the model at the corner that signoff gives, each its own
-# ngspice run, all at once. Sourced by the model, psd and logic_tb commands,
-# which run it from their run folder; each command runs its own copy, so no
-# results are shared between benches.
+# Block benches of the model at signoff's corner, sourced by the benches that build the model
 
 model_blocks="pg lo switch da_dc da_ac"
 

@@ -1,9 +1,4 @@
-// Transmitter benches on the model: qp_logic and qp_tx_model with the LO and clock sources
-//   +pattern=sym    reset, a 60 ns lead-in, then the 16-bit DATA pattern of tx_sym; writes every step
-//   +pattern=prbs   reset, MODE high, then 127 x 64 PRBS-7 pulses; writes the output alone
-//   +pattern=lo     as the LO block bench: the selector driven straight from DATA, high from 60 to 70 ns,
-//                   and the IF forced to the bench's own IFP record (lo_ifp.tab), with the LO at zero phase
-//   +record=FILE    where the record goes
+// Transmitter benches on the model, chosen by +pattern and written to +record
 `timescale 1ps / 1fs
 
 module qp_tx_bench;
@@ -80,6 +75,7 @@ module qp_tx_bench;
         #(4.5 * CLOCK_PERIOD);
         rst_n = 1'b1;
 
+        // sym: tx_sym's 16-bit DATA pattern after a 60 ns lead-in, every step written
         if (pattern == "sym") begin
             every = 1'b1;
             $fwrite(file, " time clk rst data mode out pulse out1 out2 lop lon loa lob\n");
@@ -91,6 +87,7 @@ module qp_tx_bench;
             end
             data = 1'b0;
             #(stop - $realtime);
+        // prbs: 127 x 64 PRBS-7 pulses, the output alone written in uV
         end else if (pattern == "prbs") begin
             every = 1'b0;
             mode  = 1'b1;
@@ -98,6 +95,8 @@ module qp_tx_bench;
             $fwrite(file, "# step_ps=%0g lo_ghz=%0g pulses=%0d\n", STEP, LO_HZ / 1.0e9, PRBS_PULSES);
             every = 1'b1;
             #(PRBS_PULSES * CLOCK_PERIOD);
+        // lo: as the LO block bench, the selector driven straight from DATA (high
+        // from 60 to 70 ns), the IF forced to that bench's IFP record, the LO at zero phase
         end else if (pattern == "lo") begin
             direct  = 1'b1;
             every   = 1'b1;

@@ -1,9 +1,4 @@
-"""Parameters of the real-number model, from the block benches of one corner.
-
-The block benches (model/blocks) write their waveforms and sweeps into one run
-folder. build() reads them and writes qp_model_params.svh, pulse.tab and
-da.tab there, which model/qp_tx_model.sv reads.
-"""
+"""Parameters of the real-number model from the block benches of one corner, and its runs."""
 
 import math
 import subprocess
