@@ -63,14 +63,18 @@ STAIR_READ = (1.25e-9, 2.5e-9)
 IF_RECORD_START = 52e-9
 
 
+def _lo_basis(time):
+    """Columns sin, cos and one at the LO frequency, for a least-squares fit of an LO-rate wave."""
+    phase = 2 * np.pi * LO_HZ * time
+    return np.column_stack([np.sin(phase), np.cos(phase), np.ones(len(time))])
+
+
 def lo_amplitude(time, values, start, stop):
     """Amplitude of the LO-frequency component over a window of whole LO periods."""
     window = (time >= start) & (time < stop)
     if np.count_nonzero(window) < 20:
         raise MeasurementError(f"no samples from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
-    phase = 2 * np.pi * LO_HZ * time[window]
-    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones(np.count_nonzero(window))])
-    (a, b, _), *_ = np.linalg.lstsq(basis, values[window], rcond=None)
+    (a, b, _), *_ = np.linalg.lstsq(_lo_basis(time[window]), values[window], rcond=None)
     return math.hypot(a, b)
 
 
@@ -127,12 +131,9 @@ def lo_timing(time, waves, vdd):
     fits = {}
     for state, (start, stop) in ((0, (52e-9, 59.5e-9)), (1, LO_WINDOWS[1])):
         window = (time > start) & (time < stop)
-        phase = 2 * np.pi * LO_HZ * time[window]
-        basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones(np.count_nonzero(window))])
-        fits[state], *_ = np.linalg.lstsq(basis, waves["out1"][window], rcond=None)
+        fits[state], *_ = np.linalg.lstsq(_lo_basis(time[window]), waves["out1"][window], rcond=None)
     span = (time > din_rises[0] - LO_PERIOD) & (time < din_rises[0] + 4e-9)
-    phase = 2 * np.pi * LO_HZ * time[span]
-    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones(np.count_nonzero(span))])
+    basis = _lo_basis(time[span])
     # error power against each state's sine over one LO period; the switch sits where they cross
     run = int(round(LO_PERIOD / (time[1] - time[0])))
     error_one = moving_mean((waves["out1"][span] - basis @ fits[1]) ** 2, run)
@@ -271,14 +272,22 @@ def tank_fit(frequency, impedance, low=3e9, high=5e9):
     return {"f0": f0, "q": r0 * math.sqrt(capacitance * inverse_l), "r0": r0, "fit_error_db": error}
 
 
-def parameters(folder, vdd, corrections=None):
-    """Write the model's parameters from the block records in folder; returns them."""
+def measure(folder, vdd):
+    """Figures of the block records in folder, and the pulse and driver tables written beside them."""
     folder = Path(folder)
     table, clock_rise, period = pulse_table(folder)
-    lo = lo_figures(folder, vdd)
-    switch = switch_fit(folder)
     da = da_table(folder)
-    driver = da_figures(folder, da)
+    np.savetxt(folder / "pulse.tab", table, fmt="%.7e")
+    np.savetxt(folder / "da.tab", da, fmt="%.7e")
+    return {"clock_rise": clock_rise, "period": period, "lo": lo_figures(folder, vdd),
+            "switch": switch_fit(folder), "driver": da_figures(folder, da)}
+
+
+def parameters(folder, vdd, measured, corrections=None):
+    """Write qp_model_params.svh from the block figures and the corrections; returns the parameters."""
+    folder = Path(folder)
+    clock_rise, period = measured["clock_rise"], measured["period"]
+    lo, switch, driver = measured["lo"], measured["switch"], measured["driver"]
     corrections = corrections or {}
 
     # selector: the '0' path gets a nominal delay, the '1' path that plus the skew
@@ -327,8 +336,6 @@ def parameters(folder, vdd, corrections=None):
     integers = {"DA_ROWS": DA_VD[2], "DA_COLUMNS": DA_VC[2]}
     steps = {"DA_VD_FIRST": DA_VD[0], "DA_VD_STEP": DA_VD[1], "DA_VC_FIRST": DA_VC[0], "DA_VC_STEP": DA_VC[1]}
 
-    np.savetxt(folder / "pulse.tab", table, fmt="%.7e")
-    np.savetxt(folder / "da.tab", da, fmt="%.7e")
     lines = ["// Written by python/quoin_pulse/model.py from the block benches in this folder"]
     lines += [f"localparam real {name} = {value:.9g};" for name, value in params.items()]
     lines += [f"localparam real {name} = {value:.9g};" for name, value in steps.items()]
@@ -385,7 +392,8 @@ def build(folder, root, vdd):
     the driver's stretch is found from the IF staircase.
     """
     folder = Path(folder)
-    info = parameters(folder, vdd)
+    measured = measure(folder, vdd)
+    info = parameters(folder, vdd, measured)
     compile_model(folder, root)
     first = model_lo_timing(folder, vdd)
     bench = info["lo"]
@@ -405,7 +413,7 @@ def build(folder, root, vdd):
     # The mixer on the IF staircase: the switch slope that brings the RF
     # difference to the bench's, by the secant method on the mean dB error.
     def run(extra):
-        info = parameters(folder, vdd, {**corrections, **extra})
+        info = parameters(folder, vdd, measured, {**corrections, **extra})
         compile_model(folder, root)
         return model_lo_timing(folder, vdd), info
 
@@ -506,7 +514,6 @@ def spectrum_run(folder, root, vdd):
 
 def main(argv=None):
     import argparse
-    import sys
 
     parser = argparse.ArgumentParser(prog="python -m quoin_pulse.model")
     parser.add_argument("task", choices=["agreement", "psd", "build"])
