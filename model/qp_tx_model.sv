@@ -130,10 +130,14 @@ module qp_lobuf_model #(
 );
 
     real late, mean, above, above_last, target, level;
+    real bias_share, edge_share;
 
     qp_delay_model #(.STEP(STEP), .DELAY(DELAY)) line (tick, in, late);
 
+    // share of the way to its target that each first-order node covers in a step
     initial begin
+        bias_share = 1.0 - $exp(-STEP / TAU_BIAS);
+        edge_share = 1.0 - $exp(-STEP / TAU_EDGE);
         mean       = 0.0;
         above_last = 0.0;
         level      = 0.0;
@@ -144,7 +148,7 @@ module qp_lobuf_model #(
     // the step spent above the threshold; a bare comparison would round every
     // edge to the step and lose the selector's few-ps skew.
     always @(posedge tick) begin
-        mean  = mean + (late - mean) * (1.0 - $exp(-STEP / TAU_BIAS));
+        mean  = mean + (late - mean) * bias_share;
         above = late - mean - THRESHOLD;
         if ((above > 0.0) == (above_last > 0.0))
             target = (above > 0.0) ? VDD : 0.0;
@@ -153,7 +157,7 @@ module qp_lobuf_model #(
         else
             target = VDD * above_last / (above_last - above);
         above_last = above;
-        level  = level + (target - level) * (1.0 - $exp(-STEP / TAU_EDGE));
+        level  = level + (target - level) * edge_share;
         out   <= level;
     end
 
@@ -185,7 +189,7 @@ module qp_mixer_model #(
 
     real mean_a, mean_b, gate_a, gate_b;
     real node_p, node_n, leak;
-    real ga1, gb2, gb1, ga2, conductance, source, settle;
+    real gate_share;
 
     function automatic real switch_g(real gate, real x, real y);
         real low, overdrive;
@@ -195,7 +199,17 @@ module qp_mixer_model #(
         return BETA * SOFT * $ln(1.0 + $exp(overdrive / SOFT));
     endfunction
 
+    // An RF node between IFP through one switch and ground through the other,
+    // relaxed over one step towards their weighted source
+    function automatic real relax(real node, real to_if, real to_ground, real ifp);
+        real conductance, source;
+        conductance = to_if + to_ground + 1.0e-9;
+        source = to_if * ifp / conductance;
+        return source + (node - source) * $exp(-STEP * 1.0e-12 * conductance / C_RF);
+    endfunction
+
     initial begin
+        gate_share = 1.0 - $exp(-STEP / TAU_GATE);
         mean_a = 0.0;
         mean_b = 0.0;
         node_p = 0.0;
@@ -205,26 +219,16 @@ module qp_mixer_model #(
     end
 
     always @(posedge tick) begin
-        mean_a = mean_a + (loa - mean_a) * (1.0 - $exp(-STEP / TAU_GATE));
-        mean_b = mean_b + (lob - mean_b) * (1.0 - $exp(-STEP / TAU_GATE));
+        mean_a = mean_a + (loa - mean_a) * gate_share;
+        mean_b = mean_b + (lob - mean_b) * gate_share;
         gate_a = GATE_BIAS + GATE_GAIN * (loa - mean_a);
         gate_b = GATE_BIAS + GATE_GAIN * (lob - mean_b);
 
         // RFP: IFP through MA1 on LOA, ground through MB2 on LOB
-        ga1 = switch_g(gate_a, ifp, node_p);
-        gb2 = switch_g(gate_b, 0.0, node_p);
-        conductance = ga1 + gb2 + 1.0e-9;
-        source = ga1 * ifp / conductance;
-        settle = $exp(-STEP * 1.0e-12 * conductance / C_RF);
-        node_p = source + (node_p - source) * settle;
+        node_p = relax(node_p, switch_g(gate_a, ifp, node_p), switch_g(gate_b, 0.0, node_p), ifp);
 
         // RFN: IFP through MB1 on LOB, ground through MA2 on LOA
-        gb1 = switch_g(gate_b, ifp, node_n);
-        ga2 = switch_g(gate_a, 0.0, node_n);
-        conductance = gb1 + ga2 + 1.0e-9;
-        source = gb1 * ifp / conductance;
-        settle = $exp(-STEP * 1.0e-12 * conductance / C_RF);
-        node_n = source + (node_n - source) * settle;
+        node_n = relax(node_n, switch_g(gate_b, ifp, node_n), switch_g(gate_a, 0.0, node_n), ifp);
 
         // LO that leaks onto the RF pair whatever the IF, the residual in the gap
         leak = 0.5 * FEEDTHROUGH * (loa - lob);
@@ -265,7 +269,7 @@ module qp_da_model #(
 );
 
     real amps [0:ROWS-1][0:COLUMNS-1];
-    real mean_p, mean_n, gate_p, gate_n;
+    real mean_p, mean_n, gate_p, gate_n, coupling_share;
 
     initial begin
         int  file, count;
@@ -281,6 +285,7 @@ module qp_da_model #(
                 end
         $fclose(file);
         if (count != ROWS * COLUMNS) $fatal(1, "qp_da_model: %s holds %0d values, not %0d", TABLE, count, ROWS * COLUMNS);
+        coupling_share = 1.0 - $exp(-STEP / TAU_IN);
         mean_p  = 0.0;
         mean_n  = 0.0;
         current = 0.0;
@@ -305,8 +310,8 @@ module qp_da_model #(
     endfunction
 
     always @(posedge tick) begin
-        mean_p = mean_p + (inp - mean_p) * (1.0 - $exp(-STEP / TAU_IN));
-        mean_n = mean_n + (inn - mean_n) * (1.0 - $exp(-STEP / TAU_IN));
+        mean_p = mean_p + (inp - mean_p) * coupling_share;
+        mean_n = mean_n + (inn - mean_n) * coupling_share;
         gate_p = K_IN * (inp - mean_p);
         gate_n = K_IN * (inn - mean_n);
         current <= GAIN_HF * GAIN_LEVEL / STRETCH * lookup(STRETCH * (gate_p - gate_n), 0.5 * (gate_p + gate_n));
