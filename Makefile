@@ -76,11 +76,35 @@ test: all
 typ: all
 	signoff sim $(CONFIG) tx_prbs --corner typ
 
+# Sweeps outside CI, recorded whole in doc/. signoff sim exits 1 when a row
+# misses, which is what these records are for, so its status is kept, not obeyed.
+RECORDS := build/records
+RECORD = PYTHONPATH=python $(PYTHON) -m quoin_pulse.records
+LO_DELAYS := 62.5p,125p,187.5p
+ALL_CORNERS := typ,slow,fast
+EDGE_CORNERS := slow,fast
+
+define sweep
+	@mkdir -p $(RECORDS)
+	signoff sim $(CONFIG) $(2) -j $(JOBS) --out $(RECORDS)/$(1) > $(RECORDS)/$(1).out 2>&1; \
+	    echo "signoff sim exit status $$?" >> $(RECORDS)/$(1).out
+	cp $(RECORDS)/$(1).out $(RECORDS)/$(1)/signoff.out
+endef
+
 corners: all
-	@for corner in $(CORNERS); do signoff sim $(CONFIG) tx_prbs --corner $$corner || exit 1; done
+	$(call sweep,corners,tx_prbs --corner $(ALL_CORNERS) --samples 0)
+	$(call sweep,lo_phase,tx_prbs --corner $(EDGE_CORNERS) --at tlo=$(LO_DELAYS) --samples 0)
+	$(RECORD) doc/lo_phase.md --runs $(RECORDS)/corners $(RECORDS)/lo_phase --bench tx_prbs \
+	    --title "Corners and LO phase" --key correlation \
+	    --about "tx_prbs ran at typ, slow and fast, then at slow and fast with the LO a quarter, a half and three quarters of a cycle later (tlo of 62.5, 125 and 187.5 ps), without mismatch, on the extracted core." \
+	    --figures errors vpp_min_mv width_ns correlation flip_step_01_db flip_step_10_db flip_step_first_db gap_floor_pct flip_trail_ns flip_lead_ns residual_lo_db power_mw
 
 mc: all
-	signoff sim $(CONFIG) tx_sym --corner typ --samples 10
+	$(call sweep,mismatch,tx_sym --corner $(ALL_CORNERS) --samples 10)
+	$(RECORD) doc/mismatch.md --runs $(RECORDS)/mismatch --bench tx_sym \
+	    --title "Mismatch" --key correlation \
+	    --about "tx_sym ran with ten fixed-seed mismatch samples at typ, slow and fast on the extracted core." \
+	    --figures correlation errors vpp_min_mv width_ns residual_lo_db flip_trail_ns flip_lead_ns
 
 # block benches once at every crossing outside CI, then tx_sym at the worst three
 CROSSING_BENCHES := pg_timing pg_ramp ps_skew lobuf_loop mixer_pass da_tail da_ramp da_cm da_s11 ref_loop
@@ -107,7 +131,7 @@ plots:
 	cd python && ../$(PYTHON) -m quoin_pulse.plots ../$(RUNS)/tx_prbs/typ ../doc/plots/pulses_typ.png
 	cd python && ../$(PYTHON) -m quoin_pulse.datasheet_plots --out ../doc/plots \
 	    --pulses $(CORNERS:%=../$(RUNS)/tx_prbs/%) --record ../$(RUNS)/psd/typ/model_prbs.rec \
-	    --s11 $(CORNERS:%=../$(RUNS)/tx_s11/%)
+	    --s11 $(CORNERS:%=../$(RUNS)/tx_s11/%) --flip ../$(RUNS)/tx_flip/slow
 
 # the drawn core: GDS, then DRC, LVS, extraction and core_pulse on the extraction,
 # then the transmitter benches at typical on the merged extraction, and the plot

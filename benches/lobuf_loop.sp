@@ -1,4 +1,4 @@
-qp_lobuf self-bias loop gain and phase margin
+LO buffer bias loop gain and phase margin: the self-biased trip-point replica in qp_ps
 .param vdd=1.2
 
 vdd vdd 0 {vdd}
@@ -11,21 +11,21 @@ vlon lons 0 dc 0 sin(0 0.632 4g 0 0 180)
 rlon lons lonc 50
 clon lonc lon 2p
 
-* real source and load: qp_ps ahead, the mixer gates behind
-xps vdd 0 vdd lop lon out1 out2 qp_ps
-xdut vdd 0 out1 loa qp_lobuf
+* real source and load: the LO pins on VM, the buffers and the mixer gates behind
+xdut vdd 0 vdd lop lon out1 out2 qp_ps
+xba vdd 0 out1 loa qp_lobuf
 xbb vdd 0 out2 lob qp_lobuf
 xmx vdd 0 loa lob 0 0 rfp rfn qp_mixer
 
 .include da_load.spice
 
-* Test currents into the first stage's input and output. Nothing is cut, so the
+* Test currents into the replica's input VM and output XR. Nothing is cut, so the
 * operating point is the real one. The two runs give the 2x2 admittance of the
-* loop at G and X1. Its non-reciprocal part is the first inverter's transadmittance,
-* and the loop gain is that times the passive transfer impedance from X1 back to G
-* (the return ratio of the first stage).
-iin 0 xdut.g dc 0 ac 1
-iout 0 xdut.x1 dc 0 ac 0
+* loop at VM and XR. Its non-reciprocal part is the replica's transadmittance,
+* and the loop gain is that times the passive transfer impedance from XR back to VM
+* (the return ratio of the replica), with the LO pins and buffer inputs on VM.
+iin 0 xdut.vm dc 0 ac 1
+iout 0 xdut.xr dc 0 ac 0
 
 .control
 set num_threads=1
@@ -34,10 +34,10 @@ alter iin ac=0
 alter iout ac=1
 ac dec 40 100k 20g
 
-let z11 = ac1.v(xdut.g)
-let z21 = ac1.v(xdut.x1)
-let z12 = ac2.v(xdut.g)
-let z22 = ac2.v(xdut.x1)
+let z11 = ac1.v(xdut.vm)
+let z21 = ac1.v(xdut.xr)
+let z12 = ac2.v(xdut.vm)
+let z22 = ac2.v(xdut.xr)
 let det = z11*z22 - z12*z21
 let y11 = z22/det
 let y12 = -z12/det

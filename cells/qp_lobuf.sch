@@ -8,18 +8,15 @@ C {iopin.sym} -420 -420 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -420 -390 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -60 0 0 {name=p3 lab=IN}
 C {opin.sym} 1100 0 0 0 {name=p4 lab=OUT}
-T {Self-biased input stage} -420 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -200 -30 0 0 {name=CIN model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
-T {256 fF, over ten times the G node} -330 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 60 -170 2 1 {name=RF w=0.5u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {5.2 k, 1.4 ns with CIN: G must recover within a pulse after a phase flip} 80 -270 0 0 0.2 0.2 {}
+T {Input stage} -420 -330 0 0 0.3 0.3 {}
+T {DC-coupled: qp_ps biases the LO pins at this stage's trip point, so a phase flip leaves no bias to recover} -420 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1P l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M1N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -90 1 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -60 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 90 1 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 60 0 1 {name=l4 lab=VSS}
-T {p/n 1.5 trips at VDD/2 at every corner} 100 -85 0 0 0.2 0.2 {}
+T {p/n 1.5, matched by qp_ps's replica} 100 -85 0 0 0.2 0.2 {}
 T {4u keeps X1 near rail to rail at ss and -20 C} 100 35 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -60 0 0 {name=M2P l=0.13u w=6.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 60 0 0 {name=M2N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -39,21 +36,15 @@ T {fanout 2} 940 -85 0 0 0.2 0.2 {}
 T {drives two mixer gate couplings} 940 35 0 0 0.2 0.2 {}
 T {Output stages} 400 -330 0 0 0.3 0.3 {}
 N -400 -60 -200 -60 {lab=IN}
-N -20 -60 -20 0 {lab=G}
-N -20 0 -20 60 {lab=G}
-N -200 0 -60 0 {lab=G}
-N -60 0 -20 0 {lab=G}
-N -60 0 -60 -240 {lab=G}
-N -60 -240 60 -240 {lab=G}
-N 60 -240 60 -200 {lab=G}
+N -200 -60 -200 0 {lab=IN}
+N -200 0 -20 0 {lab=IN}
+N -20 -60 -20 0 {lab=IN}
+N -20 0 -20 60 {lab=IN}
 N 20 -30 20 0 {lab=X1}
 N 20 0 20 30 {lab=X1}
-N 20 0 60 0 {lab=X1}
-N 60 0 60 -140 {lab=X1}
-C {lab_wire.sym} -60 0 1 0 {name=l13 lab=G}
 N 400 -60 400 0 {lab=X1}
 N 400 0 400 60 {lab=X1}
-N 60 0 230 0 {lab=X1}
+N 20 0 230 0 {lab=X1}
 N 230 0 400 0 {lab=X1}
 C {lab_wire.sym} 230 0 1 0 {name=l14 lab=X1}
 N 440 -30 440 0 {lab=X2}

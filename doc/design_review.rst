@@ -448,8 +448,118 @@ names; figures of crossings come from ``make crossings`` (doc/crossings.md).
        vector.
      - medium
      - Every probed net is labelled on metal in qp_core's top cell with the
-       name that the matched extraction gives it (xlba_g, xda_s and so
+       name that the matched extraction gives it (xps_vm, xda_s and so
        on), and the benches probe those names. The planted layout fault
        (rf_cross_via) is caught by LVS. da_tail finds the driver's devices
        by the nets on their terminals, since an extraction renumbers them.
      - The fault's run in ``signoff/qp_core.toml``.
+
+Review of the drawn core and the plan for the product's pulse
+-------------------------------------------------------------
+
+The drawn core was read as built, from its netlists, layout and a clean clone's
+CI run at typical, slow and fast, and the plan was revised for the pulse that
+the IP will ship. A reviewer who had no part in the revision hunted faults
+between the parts. X1, Y1 and Y4 are closed by the second cut of qp_ps and
+qp_lobuf. The others are open and are taken up with the reshaped output stage
+of qp_pg; each is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At slow the pulse right after a phase flip differed between the
+       symbols ('1' 413 to 420 mV, '0' 393 to 400 mV, 395 to 398 mV when
+       steady), and the least correlation over the PRBS period was 0.951
+       without mismatch.
+     - high
+     - The LO buffers are DC-coupled and biased through the LO pins from a
+       self-biased replica of their first stage in qp_ps, the select lines
+       both come from inverters, and the pin bias is 1.1 kohm. A '1' still
+       connects LOP to OUT1. Design notes, "qp_ps and qp_lobuf, second cut".
+     - ``tx_prbs`` and ``tx_flip`` print the correlation and the step of the
+       pulse after a flip for each direction and for the first flip after
+       reset, with rows at every corner (at least 0.99, within 0.2 dB), and
+       ``make mc`` records ten mismatch samples at typ, slow and fast
+       (doc/mismatch.md).
+   * - Y1
+     - The post-flip error came from the selector's switchover, not from
+       the pin charge: over the pulse after every 0-to-1 flip LOA and LOB
+       added up to 76 to 78% duty against 89.5% when steady.
+     - high
+     - Shown first on a copy of ``tx_flip`` at slow with S, SB, OUT1, OUT2,
+       the pins and the buffer gates written out: S rose in 163 ps through
+       the always-on gate while SB fell in 59 ps, OUT1 followed neither pin
+       for about 150 ps, and the buffers' 1.4 ns self-bias carried that
+       into the next pulse. The fix removes both the slow select edge and
+       the bias that remembered it.
+     - The post-flip rows for each direction on ``tx_prbs`` and
+       ``tx_flip`` at every corner, and on ``tx_flip`` at slow with the LO
+       62.5 ps later.
+   * - Y4
+     - CI's time was not budgeted, and two more runs of ``tx_prbs`` at slow
+       for the LO phase would have cost about 1,100 CPU seconds.
+     - medium
+     - The flip cases and the LO a quarter cycle later are judged on
+       ``tx_flip``, a deck of ``tx_sym``'s length. An LO half a cycle later
+       only swaps LOP and LON. ``make corners`` runs ``tx_prbs`` at slow and
+       fast with the LO a quarter, a half and three quarters of a cycle
+       later, outside CI (doc/lo_phase.md).
+     - CI's wall time and each bench's CPU time in the closing record of
+       the landing run.
+   * - X2
+     - The envelope is a rounded trapezoid, so the long-PRBS spectrum has
+       sidelobes 1.2 to 1.5 GHz either side of the carrier, the band from
+       0.96 to 1.61 GHz lies 29.6 to 32.1 dB down, and with its peak on the
+       FCC indoor limit the spectrum misses the mask by 1.6 to 4.3 dB.
+     - high
+     - Open. qp_pg's output stage gets a ramp current that rises and falls,
+       so the edge slope is smooth and the top has no flat.
+     - Open: ``psd`` rows for the low band (34 dB) and the FCC margin.
+   * - X3
+     - At slow every pulse ends with the envelope at 4.2 to 4.5% of the
+       peak at the start of the gap, and the crossing ss, -20 C, 1.08 V
+       with split passives goes over the width code's 5%.
+     - high
+     - Open. A sink started by PULSE's own level, with the reshaped stage.
+     - Open: gap floor rows (at most 3%) on ``tx_prbs`` and ``tx_flip``,
+       and ``make crossings``.
+   * - X4
+     - doc/crossings.md was made with a fixed 150 ps bridge, before the
+       benches took the routed clock-to-output delay, so its flip margins
+       at the slow crossings are up to 0.13 ns too generous.
+     - low
+     - Open. ``make crossings`` is rerun on the circuits that land with the
+       reshaped stage.
+     - Open: doc/crossings.md.
+   * - Y2
+     - An RC pole after the ramps long enough for a 34 dB low band (about
+       110 ps at typical) leaves PULSE at 3.4 to 5.1% of its peak 0.1 ns
+       after its 10% fall.
+     - high
+     - Open. The shape comes from the ramp current, and any pole stays
+       under 60 ps at wcs.
+     - Open: gap floor rows and the ``psd`` rows.
+   * - Y3
+     - For a smooth pulse the lower band edge is near 4 - 1.0/W GHz, so the
+       1.2 ns floor of today's width window puts it at 3.16 GHz, and psd
+       never runs at the narrowest crossing.
+     - medium
+     - Open. A width window of 1.30 to 1.65 ns at every corner and
+       crossing, centred near 1.45 ns at typical.
+     - Open: width rows on ``tx_prbs`` and ``psd`` at the narrowest
+       crossing.
+   * - Y5
+     - I0 sets both delta and the amplitude, and the driver's peak
+       steering is judged only on da_tail's fixed drive (89.07% at ff,
+       -20 C, 1.32 V, wcs).
+     - medium
+     - Open. Recentre with the slow branch's capacitance or the starver
+       ratio, and judge the steering with the real IF.
+     - Open: a steering row on ``tx_prbs``.

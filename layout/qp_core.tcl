@@ -12,25 +12,22 @@ proc ax {offset} {
 
 set y_mix 125.0
 set y_buffer 170.0
-set y_ps 205.8
+set y_ps 187.4
 
 place qp_da xda 0 0
 place qp_mixer xmix [ax -23.5] $y_mix
-place qp_lobuf xlba [ax -1.0] $y_buffer h
-place qp_lobuf xlbb [ax 1.0] $y_buffer
-place qp_ps xps [ax -11.0] $y_ps
+place qp_lobuf xlba [ax -4.8] $y_buffer h
+place qp_lobuf xlbb [ax 4.8] $y_buffer
+place qp_ps xps [ax -12.0] $y_ps
 
-# OUT1 and OUT2 from the phase selector down to the buffer inputs on metal5
-set y_in [expr {$y_buffer + 30.95}]
-set y_jog 203.5
-set y_out [expr {$y_ps + 22.25}]
+# OUT1 and OUT2 straight down on metal5 from the phase selector onto the
+# buffer inputs, which stand right under the output joins
+set y_in [expr {$y_buffer + 6.3}]
+set y_out [expr {$y_ps + 17.0}]
 foreach side {-1 1} {
-    set x_ps [ax [expr {$side * 5.3}]]
-    set x_in [ax [expr {$side * 8.1}]]
-    via $x_ps $y_out 4 5
-    wire metal5 0.4 $x_ps $y_out $x_ps $y_jog
-    wire metal5 0.4 $x_ps $y_jog $x_in $y_jog
-    wire metal5 0.4 $x_in $y_jog $x_in $y_in
+    set x_out [ax [expr {$side * 5.3}]]
+    via $x_out $y_out 4 5
+    wire metal5 0.4 $x_out $y_out $x_out $y_in
 }
 
 # LOA and LOB on TopMetal1 from the outer edge of each buffer, down outside
@@ -38,9 +35,9 @@ foreach side {-1 1} {
 set y_lo_out [expr {$y_buffer + 6.3}]
 set y_lo_in [expr {$y_mix + 18.4}]
 foreach side {-1 1} {
-    set x_via [ax [expr {$side * 17.4}]]
+    set x_via [ax [expr {$side * 14.0}]]
     set x_down [ax [expr {$side * 24.4}]]
-    wire metal2 0.3 [ax [expr {$side * 15.0}]] $y_lo_out $x_via $y_lo_out
+    wire metal2 0.3 [ax [expr {$side * 11.9}]] $y_lo_out $x_via $y_lo_out
     via $x_via $y_lo_out 2 6
     wire metal6 1.7 $x_via $y_lo_out $x_down $y_lo_out
     wire metal6 1.7 $x_down $y_lo_out $x_down $y_lo_in
@@ -103,8 +100,8 @@ rect metal4 $x_pulse [expr {$y_pulse - 0.6}] [ax -24.0] [expr {$y_pulse + 0.6}]
 via [ax 23.2] [expr {$y_mix + 2.6}] 1 3
 
 # D from the left, under the phase selector
-set y_d 204.0
-set x_d [ax -7.36]
+set y_d [expr {$y_ps - 1.0}]
+set x_d [ax -6.85]
 wire metal2 0.3 $x_pulse $y_d $x_d $y_d
 wire metal2 0.3 $x_d $y_d $x_d [expr {$y_ps + 0.15}]
 
@@ -122,16 +119,16 @@ rect metal1 [ax 23.4] [expr {$y_mix + 21.0}] [expr {$x_vss + 0.5}] [expr {$y_mix
 via $x_vss [expr {$y_mix + 21.4}] 1 3
 
 foreach {net y x} [list VDD [expr {$y_buffer + 15.0}] $x_vdd VSS [expr {$y_buffer + 0.4}] $x_vss] {
-    rect metal1 [ax -1.1] [expr {$y - 0.4}] [ax 1.1] [expr {$y + 0.4}]
-    rect metal1 [ax 15.1] [expr {$y - 0.4}] [expr {$x + 0.5}] [expr {$y + 0.4}]
+    rect metal1 [ax -4.9] [expr {$y - 0.4}] [ax 4.9] [expr {$y + 0.4}]
+    rect metal1 [ax 11.9] [expr {$y - 0.4}] [expr {$x + 0.5}] [expr {$y + 0.4}]
     via $x $y 1 3
 }
 
-set x_ps_vdd [ax 6.2]
+set x_ps_vdd [ax 8.0]
 via $x_ps_vdd [expr {$y_ps + 15.3}] 1 4
 wire metal4 0.3 $x_ps_vdd [expr {$y_ps + 15.3}] $x_vdd [expr {$y_ps + 15.3}]
 via $x_vdd [expr {$y_ps + 15.3}] 3 4
-rect metal1 [ax 10.9] $y_ps [expr {$x_vss + 0.5}] [expr {$y_ps + 0.8}]
+rect metal1 [ax 11.9] $y_ps [expr {$x_vss + 0.5}] [expr {$y_ps + 0.8}]
 via $x_vss [expr {$y_ps + 0.4}] 1 3
 
 # Shield arms to the VSS strap
@@ -142,10 +139,10 @@ wire metal4 0.3 [ax 36.0] $y_shield $x_vss $y_shield
 pin VDD metal3 [expr {$x_vdd - 0.5}] 140.0 [expr {$x_vdd + 0.5}] 141.0
 pin VSS metal3 [expr {$x_vss - 0.5}] 140.0 [expr {$x_vss + 0.5}] 141.0
 pin D metal2 $x_pulse [expr {$y_d - 0.15}] [expr {$x_pulse + 0.4}] [expr {$y_d + 0.15}]
-foreach {name offset} {LOP -7.3 LON 7.3} {
+foreach {name offset} {LOP -11.5 LON 11.5} {
     set x [ax $offset]
-    wire metal4 0.3 $x [expr {$y_ps + 32.5}] $x [expr {$y_ps + 34.5}]
-    pin $name metal4 [expr {$x - 0.15}] [expr {$y_ps + 34.2}] [expr {$x + 0.15}] [expr {$y_ps + 34.65}]
+    wire metal4 0.3 $x [expr {$y_ps + 45.3}] $x [expr {$y_ps + 47.3}]
+    pin $name metal4 [expr {$x - 0.15}] [expr {$y_ps + 47.0}] [expr {$x + 0.15}] [expr {$y_ps + 47.45}]
 }
 pin PULSE metal3 $x_pulse [expr {$y_pulse - 0.15}] [expr {$x_pulse + 0.4}] [expr {$y_pulse + 0.15}]
 pin OUTP metal6 [ax -26.0] 92.5 [ax -24.0] 94.5
@@ -157,14 +154,13 @@ proc probe {name layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name c $layer
 }
-probe out1 metal5 [ax -8.1] $y_jog
-probe out2 metal5 [ax 8.1] $y_jog
+probe out1 metal5 [ax -5.3] $y_d
+probe out2 metal5 [ax 5.3] $y_d
 probe loa metal6 [ax -24.4] 160.0
 probe lob metal6 [ax 24.4] 160.0
 probe rfp metal4 [ax 20.0] $y_arm
 probe rfn metal4 [ax -20.0] $y_arm
-probe xlba_g metal5 [ax -8.5] [expr {$y_buffer + 15.7}]
-probe xlbb_g metal5 [ax 8.5] [expr {$y_buffer + 15.7}]
+probe xps_vm metal3 $axis [expr {$y_ps + 38.5}]
 foreach {name layer x y} {
     xmix_ga1 metal4 21.715 10.2
     xmix_ga2 metal2 22.735 8.8

@@ -1,9 +1,9 @@
-# qp_ps: driver row below, transmission gates above, LO pin bias at the sides
+# qp_ps: driver row below, transmission gates above, LO pin bias and its replica on top
 
 load qp_ps -quiet
 box values 0 0 0 0
 
-set width 22.0
+set width 24.0
 set axis [expr {$width / 2.0}]
 
 # Diffusion origin of a MOS device from the bottom edge of its diffusion
@@ -14,85 +14,85 @@ proc origin {bottom finger gate} {
 # Driver row: VSS rail at the bottom, VDD rail shared with the gates above
 set y_nd 1.3
 set y_pd 14.4
-set y_mid 7.2
-set y_db 8.0
+set y_mid 6.9
+set y_dn 7.7
 rect metal1 0 0 $width 0.8
 rect metal1 0.9 14.9 [expr {$width - 0.9}] 15.7
-rect psd 3.4 0.25 13.4 0.55
-rect psc 3.5 0.32 13.3 0.48
-rect nwell 3.9 8.59 15.8 22.7
-rect nsd 4.2 15.15 15.5 15.45
-rect nsc 4.3 15.22 15.4 15.38
+rect psd [expr {$axis - 7.2}] 0.25 [expr {$axis + 5.6}] 0.55
+rect psc [expr {$axis - 7.1}] 0.32 [expr {$axis + 5.5}] 0.48
+rect nwell [expr {$axis - 7.3}] 7.6 [expr {$axis + 7.3}] 22.7
+rect nsd [expr {$axis - 7.0}] 15.15 [expr {$axis + 7.0}] 15.45
+rect nsc [expr {$axis - 6.9}] 15.22 [expr {$axis + 6.9}] 15.38
 
-# Inverters D to DN, DN to DB and DB to SB, each fed from the left on via1
-set c1 [expr {$axis - 6.26}]
-set c2 [expr {$c1 + 2.3}]
-set c3 [expr {$c2 + 2.3}]
-set c4 [expr {$c3 + 2.3}]
+# Inverters D to DN, DN to DB and DB to SB on the left, DT to S on the right.
+# SB and S are mirror images about the axis and rise side by side to the
+# gates, so every input comes in on via1 from the outer side.
 set inverters [list \
-    IA $c1 3.0 1 2.0 1 \
-    IB $c2 5.0 2 3.0 2 \
-    SB $c3 5.5 2 5.0 1]
-# Two-finger devices share their middle strip as drain, as in qp_lobuf.
+    IA [expr {$axis - 5.75}] 3.0 2.0 -1 \
+    IB [expr {$axis - 3.45}] 4.0 2.0 -1 \
+    SB [expr {$axis - 1.15}] 6.0 3.0 -1 \
+    S [expr {$axis + 1.15}] 5.0 4.0 1]
+
+# Two-finger devices drain on their middle strip, as in qp_lobuf
 set middle_drain {viasrc 100 viadrn 0}
-foreach {name x wp np wn nn} $inverters {
-    nmos XM${name}N $x [origin $y_nd $wn top] $wn $nn top {*}[expr {$nn == 2 ? $middle_drain : {}}]
-    pmos XM${name}P $x [origin [expr {$y_pd - $wp}] $wp bottom] $wp $np bottom {*}[expr {$np == 2 ? $middle_drain : {}}]
-    set drains {}
-    foreach {fingers bottom top} [list $nn $y_nd [expr {$y_nd + $wn}] $np [expr {$y_pd - $wp}] $y_pd] {
-        set sources [expr {$fingers == 1 ? {0.255} : {-0.51 0.51}}]
-        foreach dx [expr {$fingers == 1 ? {-0.255} : {0}}] {
-            rect metal2 [expr {$x + $dx - 0.15}] [expr {max($bottom + 0.05, $y_mid - 0.15)}] \
-                [expr {$x + $dx + 0.15}] [expr {min($top - 0.05, $y_mid + 0.15)}]
-            lappend drains [expr {$x + $dx}]
-        }
-        foreach dx $sources {
-            if {$bottom < $y_mid} {
-                rect metal1 [expr {$x + $dx - 0.15}] 0.7 [expr {$x + $dx + 0.15}] [expr {$bottom + 0.1}]
-            } else {
-                rect metal1 [expr {$x + $dx - 0.15}] [expr {$top - 0.1}] [expr {$x + $dx + 0.15}] 15.0
-            }
-        }
+foreach {name x wp wn side} $inverters {
+    nmos XM${name}N $x [origin $y_nd $wn top] $wn 2 top {*}$middle_drain
+    pmos XM${name}P $x [origin [expr {$y_pd - $wp}] $wp bottom] $wp 2 bottom {*}$middle_drain
+    foreach dx {-0.51 0.51} {
+        rect metal1 [expr {$x + $dx - 0.15}] 0.7 [expr {$x + $dx + 0.15}] [expr {$y_nd + 0.1}]
+        rect metal1 [expr {$x + $dx - 0.15}] [expr {$y_pd - 0.1}] [expr {$x + $dx + 0.15}] 15.0
     }
+    rect metal2 [expr {$x - 0.15}] [expr {$y_nd + $wn - 0.05}] [expr {$x + 0.15}] [expr {$y_pd - $wp + 0.05}]
     rect metal1 [expr {$x - 0.15}] [expr {$y_nd + $wn + 0.14}] [expr {$x + 0.15}] [expr {$y_pd - $wp - 0.14}]
-    wire metal1 0.3 [expr {$x - 1.1}] $y_mid $x $y_mid
-    via [expr {$x - 1.1}] $y_mid 1 2
-    dict set outputs $name [lsort -real $drains]
+    set x_in [expr {$x + $side * 1.1}]
+    wire metal1 0.3 $x_in $y_mid $x $y_mid
+    via $x_in $y_mid 1 2
+    dict set column $name $x
+    dict set input $name $x_in
 }
-wire metal2 0.3 [lindex [dict get $outputs IA] 0] $y_mid [expr {$c2 - 1.1}] $y_mid
-wire metal2 0.3 [lindex [dict get $outputs IB] 0] $y_mid [expr {$c3 - 1.1}] $y_mid
-wire metal2 0.3 [lindex [dict get $outputs SB] 0] $y_mid [lindex [dict get $outputs SB] end] $y_mid
+wire metal2 0.3 [dict get $column IA] $y_mid [dict get $input IB] $y_mid
+wire metal2 0.3 [dict get $column IB] $y_mid [dict get $input SB] $y_mid
 
-# Always-on gate DB to S, outer strips S and middle strips DB on both devices
+# Always-on gate DN to DT right of S, middle strips DN and outer strips DT
+set x_t [expr {$axis + 3.45}]
 set mt {viasrc 100 viadrn 100}
-nmos XMTN $c4 [origin $y_nd 2.0 top] 2.0 2 top {*}$mt
-pmos XMTP $c4 [origin [expr {$y_pd - 3.0}] 3.0 bottom] 3.0 2 bottom {*}$mt
+nmos XMTN $x_t [origin $y_nd 2.0 top] 2.0 2 top {*}$mt
+pmos XMTP $x_t [origin [expr {$y_pd - 3.0}] 3.0 bottom] 3.0 2 bottom {*}$mt
 foreach dx {-0.51 0.51} {
-    rect metal2 [expr {$c4 + $dx - 0.1}] [expr {$y_nd + 0.05}] [expr {$c4 + $dx + 0.1}] [expr {$y_pd - 0.05}]
+    rect metal2 [expr {$x_t + $dx - 0.1}] [expr {$y_nd + 0.05}] [expr {$x_t + $dx + 0.1}] [expr {$y_pd - 0.05}]
 }
-rect metal2 [expr {$c4 - 0.61}] [expr {$y_mid - 0.15}] [expr {$c4 + 0.61}] [expr {$y_mid + 0.15}]
-via $c4 [expr {$y_nd + 1.0}] 2 3
-via $c4 [expr {$y_pd - 1.5}] 2 3
-wire metal3 0.3 $c4 [expr {$y_nd + 1.0}] $c4 [expr {$y_pd - 1.5}]
-via [expr {$c3 - 1.1}] $y_mid 2 3
-wire metal3 0.3 [expr {$c3 - 1.1}] $y_mid [expr {$c3 - 1.1}] $y_db
-wire metal3 0.3 [expr {$c3 - 1.1}] $y_db $c4 $y_db
+wire metal2 0.3 [dict get $input S] $y_mid [expr {$x_t + 0.51}] $y_mid
+via $x_t [expr {$y_nd + 1.0}] 2 3
+via $x_t [expr {$y_pd - 1.5}] 2 3
+wire metal3 0.3 $x_t [expr {$y_nd + 1.0}] $x_t [expr {$y_pd - 1.5}]
 
-# Its gates: the nMOS to VDD on the right, the pMOS to VSS on the left
-rect metal1 [expr {$c4 + 0.4}] [expr {$y_nd + 2.14}] [expr {$c4 + 1.25}] [expr {$y_nd + 2.3}]
-rect metal1 [expr {$c4 + 0.95}] [expr {$y_nd + 2.14}] [expr {$c4 + 1.25}] 15.0
-rect metal1 [expr {$c4 - 1.25}] [expr {$y_pd - 3.3}] [expr {$c4 - 0.4}] [expr {$y_pd - 3.14}]
-rect metal1 [expr {$c4 - 1.25}] 0.7 [expr {$c4 - 0.95}] [expr {$y_pd - 3.14}]
+# DN crosses to the gate on metal3 from the drain of IA
+set x_ia [dict get $column IA]
+via $x_ia $y_dn 2 3
+wire metal3 0.3 $x_ia $y_dn $x_t $y_dn
 
-# S and SB go up on metal2 to the gate buses of the transmission gates
+# MT's gates are both tied on its outer side, because the input of S takes
+# the inner one. The nMOS goes up to VDD on metal2, the pMOS down to VSS on
+# metal1.
+set x_tie [expr {$x_t + 1.05}]
+set y_tie [expr {$y_nd + 2.6}]
+rect metal1 [expr {$x_t + 0.4}] [expr {$y_nd + 2.14}] [expr {$x_tie + 0.19}] [expr {$y_nd + 2.3}]
+rect metal1 [expr {$x_tie - 0.19}] [expr {$y_nd + 2.14}] [expr {$x_tie + 0.19}] $y_tie
+via $x_tie $y_tie 1 2
+wire metal2 0.3 $x_tie $y_tie $x_tie 15.3
+via $x_tie 15.3 1 2
+rect metal1 [expr {$x_t + 0.4}] [expr {$y_pd - 3.3}] [expr {$x_t + 1.9}] [expr {$y_pd - 3.14}]
+rect metal1 [expr {$x_t + 1.6}] 0.7 [expr {$x_t + 1.9}] [expr {$y_pd - 3.14}]
+
+# S and SB rise on metal2 from their drains to the gate buses of the
+# transmission gates, mirror images about the axis
 set y_sb 23.4
 set y_s 24.2
-set x_sb $c3
-set x_s [expr {$c4 + 0.51}]
-rect metal2 [expr {$x_sb - 0.1}] [expr {$y_pd - 0.5}] [expr {$x_sb + 0.1}] $y_sb
-via $x_sb $y_sb 2 3
-rect metal2 [expr {$x_s - 0.1}] [expr {$y_pd - 0.5}] [expr {$x_s + 0.1}] $y_s
-via $x_s $y_s 2 4
+foreach {name y} [list SB $y_sb S $y_s] {
+    set x [dict get $column $name]
+    rect metal2 [expr {$x - 0.1}] [expr {$y_pd - 0.5}] [expr {$x + 0.1}] $y
+    via $x $y 2 3
+}
 
 # Transmission gates in mirrored pairs: each side is one pMOS and one nMOS of
 # four fingers, the outer fingers of TG1/TG2 and the inner ones of TG4/TG3.
@@ -139,36 +139,39 @@ foreach {side nets} {-1 {LOP OUT LON OUT LOP} 1 {LON OUT LOP OUT LON}} {
         rect metal1 [expr {[lindex $g $k] - 0.08}] $pad_p [expr {[lindex $g $k] + 0.08}] $y_sb
         via [lindex $g $k] $y_sb 1 3
         rect metal1 [expr {[lindex $g $k] - 0.08}] $y_s [expr {[lindex $g $k] + 0.08}] $pad_n
-        via [lindex $g $k] $y_s 1 4
+        via [lindex $g $k] $y_s 1 3
     }
     set x [lindex $g $inner_p]
     rect metal1 [expr {$x - 0.08}] $pad_p [expr {$x + 0.08}] $y_s
-    via $x $y_s 1 4
+    via $x $y_s 1 3
     set x [lindex $g $inner_n]
     rect metal1 [expr {$x - 0.08}] $y_sb [expr {$x + 0.08}] $pad_n
     via $x $y_sb 1 3
 
     # bridge neighbouring vias of one net
-    foreach {y top pair} [list $y_s 4 [lsort -real [list [lindex $g $inner_p] [lindex $g [expr {$side < 0 ? 0 : 3}]]]] \
-            $y_sb 3 [lsort -real [list [lindex $g $inner_n] [lindex $g [expr {$side < 0 ? 3 : 0}]]]]] {
-        for {set metal 1} {$metal <= $top} {incr metal} {
+    foreach {y pair} [list $y_s [lsort -real [list [lindex $g $inner_p] [lindex $g [expr {$side < 0 ? 0 : 3}]]]] \
+            $y_sb [lsort -real [list [lindex $g $inner_n] [lindex $g [expr {$side < 0 ? 3 : 0}]]]]] {
+        for {set metal 1} {$metal <= 3} {incr metal} {
             rect metal$metal [expr {[lindex $pair 0] - 0.19}] [expr {$y - 0.19}] \
                 [expr {[lindex $pair 1] + 0.19}] [expr {$y + 0.19}]
         }
     }
 }
+
+# Both select buses on metal3, so S and SB see the same wiring
 wire metal3 0.3 [expr {$axis - 4.2}] $y_sb [expr {$axis + 4.2}] $y_sb
-wire metal4 0.3 [expr {$axis - 4.2}] $y_s [expr {$axis + 4.2}] $y_s
-rect psd 6.0 30.85 16.0 31.15
-rect psc 6.1 30.92 15.9 31.08
+wire metal3 0.3 [expr {$axis - 4.2}] $y_s [expr {$axis + 4.2}] $y_s
+rect psd [expr {$axis - 5.0}] 30.85 [expr {$axis + 5.0}] 31.15
+rect psc [expr {$axis - 4.9}] 30.92 [expr {$axis + 4.9}] 31.08
 rect metal1 0 30.6 $width 31.4
 rect metal1 0 0 0.5 31.4
 rect metal1 [expr {$width - 0.5}] 0 $width 31.4
 
-# LO and output buses, joined up and down on metal4 at the sides
+# LO and output buses, with the LO joins up the outer edges to the pins
+set x_lo 11.5
 foreach bus [list $p_bus $n_bus] {
-    wire metal3 0.3 [expr {$axis - 7.3}] [dict get $bus LOP] [expr {$axis + 5.3}] [dict get $bus LOP]
-    wire metal3 0.3 [expr {$axis - 5.3}] [dict get $bus LON] [expr {$axis + 7.3}] [dict get $bus LON]
+    wire metal3 0.3 [expr {$axis - $x_lo}] [dict get $bus LOP] [expr {$axis + 5.3}] [dict get $bus LOP]
+    wire metal3 0.3 [expr {$axis - 5.3}] [dict get $bus LON] [expr {$axis + $x_lo}] [dict get $bus LON]
     wire metal3 0.3 [expr {$axis - 5.3}] [dict get $bus OUT] [expr {$axis - 2.69}] [dict get $bus OUT]
     wire metal3 0.3 [expr {$axis + 2.69}] [dict get $bus OUT] [expr {$axis + 5.3}] [dict get $bus OUT]
 }
@@ -179,40 +182,100 @@ foreach side {-1 1} {
     wire metal4 0.3 $x [dict get $p_bus OUT] $x [dict get $n_bus OUT]
 }
 
-# LO pin bias: RPB and RPT on the left, RNB and RNT on the right
-foreach {side lo} {-1 LOP 1 LON} {
-    set x_join [expr {$axis + $side * 7.3}]
-    set x_low [expr {$axis + $side * 8.5}]
-    set x_high [expr {$axis + $side * 9.7}]
-    rppd XR${lo}B $x_low 9.74 17
-    rppd XR${lo}T $x_high 24.04 17
-    rect metal1 [expr {$x_low - 0.23}] 0.5 [expr {$x_low + 0.23}] 1.1
-    rect metal2 [expr {$x_low - 0.18}] 0.8 [expr {$x_low + 0.18}] 1.3
-    rect metal2 [expr {$x_high - 0.18}] 15.05 [expr {$x_high + 0.18}] 15.55
-    wire metal2 0.3 $x_low 18.48 $x_join 18.48
-    wire metal2 0.3 $x_high 32.78 $x_join 32.78
+# Replica of qp_lobuf's first stage, drawn as that stage is (its nMOS half a
+# finger wide), on the VSS rail of the gates with its own VDD rail above
+set y_rn 31.9
+set w_rn 1.0
+set y_rp 35.3
+set y_rmid 34.65
+set y_rvdd 39.2
+nmos XMRN $axis [origin $y_rn $w_rn top] $w_rn 1 top
+pmos XMRP $axis [origin $y_rp 3.0 bottom] 3.0 1 bottom
+rect metal1 [expr {$axis + 0.105}] 31.3 [expr {$axis + 0.405}] [expr {$y_rn + 0.1}]
+rect metal1 [expr {$axis + 0.105}] [expr {$y_rp + 2.9}] [expr {$axis + 0.405}] [expr {$y_rvdd - 0.3}]
+rect metal1 [expr {$axis - 0.15}] [expr {$y_rn + $w_rn + 0.14}] [expr {$axis + 0.15}] [expr {$y_rp - 0.14}]
+wire metal1 0.3 [expr {$axis - 1.1}] $y_rmid $axis $y_rmid
+rect metal2 [expr {$axis - 0.355}] [expr {$y_rn + $w_rn - 0.05}] [expr {$axis - 0.155}] [expr {$y_rp + 0.05}]
+rect nwell [expr {$axis - 6.8}] 34.6 [expr {$axis + 6.8}] 39.9
+rect metal1 [expr {$axis - 6.6}] [expr {$y_rvdd - 0.4}] [expr {$axis + 6.6}] [expr {$y_rvdd + 0.4}]
+rect nsd [expr {$axis - 6.4}] [expr {$y_rvdd - 0.15}] [expr {$axis + 6.4}] [expr {$y_rvdd + 0.15}]
+rect nsc [expr {$axis - 6.3}] [expr {$y_rvdd - 0.08}] [expr {$axis + 6.3}] [expr {$y_rvdd + 0.08}]
+
+# VDD up to the replica on metal2, one riser on each side
+foreach side {-1 1} {
+    set x [expr {$axis + $side * 6.3}]
+    via $x 15.3 1 2
+    wire metal2 0.3 $x 15.3 $x $y_rvdd
+    via $x $y_rvdd 1 2
+}
+
+# RR across the top of the replica, XR on the left end and VM on the right
+set y_rr 40.9
+set y_xr 40.0
+rppd XRR $axis $y_rr 10 90
+rect metal2 [expr {$axis - 0.355}] [expr {$y_rp + 2.9}] [expr {$axis - 0.155}] $y_xr
+wire metal2 0.3 [expr {$axis - 5.24}] $y_xr [expr {$axis - 0.255}] $y_xr
+wire metal2 0.3 [expr {$axis - 5.24}] $y_xr [expr {$axis - 5.24}] $y_rr
+
+# VM along metal3 under the capacitor, from the replica's gate and RR to
+# the taps of the top plate at both sides
+set y_vm 38.5
+set x_vm 8.0
+wire metal3 0.3 [expr {$axis - $x_vm}] $y_vm [expr {$axis + $x_vm}] $y_vm
+via [expr {$axis - 1.1}] $y_rmid 1 3
+wire metal3 0.3 [expr {$axis - 1.1}] $y_rmid [expr {$axis - 1.1}] $y_vm
+via [expr {$axis + 5.24}] $y_rr 2 3
+wire metal3 0.3 [expr {$axis + 5.24}] $y_rr [expr {$axis + 5.24}] $y_vm
+
+# CM over the replica, top plate VM and bottom plate VSS. The bottom plate
+# reaches down to the VSS rail of the gates with its via4 0.9 um below the
+# MIM, clear of the 0.81 um that Magic's MIM.i asks.
+cmim XCM $axis $y_vm 13
+set y_cm_vss 30.95
+foreach side {-1 1} {
+    set x [expr {$axis + $side * 3.0}]
+    via $x $y_cm_vss 1 5
+    rect metal5 [expr {$x - 0.3}] [expr {$y_cm_vss - 0.19}] [expr {$x + 0.3}] 31.6
+}
+
+# LO pin bias: RPT and RPB on the left, RNT and RNB on the right, each pair
+# in parallel from a tap of the top plate out to its LO join
+foreach {side letter lo} {-1 P LOP 1 N LON} {
+    set x_tap [expr {$axis + $side * $x_vm}]
+    set x_inner [expr {$axis + $side * 9.1}]
+    set x_outer [expr {$axis + $side * 10.3}]
+    set x_join [expr {$axis + $side * $x_lo}]
+    set y_res [expr {$y_vm - 2.365}]
+    set y_low [expr {$y_vm - 4.73}]
+    rppd XR${letter}T $x_inner $y_res 4.25
+    rppd XR${letter}B $x_outer $y_res 4.25
+    rect metal6 [expr {$axis + $side * 6.2}] [expr {$y_vm - 0.85}] [expr {$x_tap + $side * 0.85}] [expr {$y_vm + 0.85}]
+    via $x_tap $y_vm 2 6
+    wire metal2 0.3 $x_tap $y_vm $x_outer $y_vm
+    wire metal2 0.3 $x_inner $y_low $x_join $y_low
+    via $x_join $y_low 2 4
     via $x_join [dict get $p_bus $lo] 3 4
     via $x_join [dict get $n_bus $lo] 3 4
-    via $x_join 18.48 2 4
-    via $x_join 32.78 2 4
-    wire metal4 0.3 $x_join [dict get $p_bus $lo] $x_join 32.78
+    wire metal4 0.3 $x_join [dict get $p_bus $lo] $x_join 45.45
 }
 
 # D in from the bottom edge
-wire metal2 0.3 [expr {$c1 - 1.1}] 0.15 [expr {$c1 - 1.1}] $y_mid
+set x_d [dict get $input IA]
+wire metal2 0.3 $x_d 0.15 $x_d $y_mid
 
 # Ports in the order of the schematic: VDD VSS D LOP LON OUT1 OUT2
 pin VDD metal1 0.9 14.9 [expr {$width - 0.9}] 15.7
 pin VSS metal1 0 0 $width 0.8
-pin D metal2 [expr {$c1 - 1.25}] 0 [expr {$c1 - 0.95}] 0.3
-pin LOP metal4 [expr {$axis - 7.45}] 32.4 [expr {$axis - 7.15}] 32.9
-pin LON metal4 [expr {$axis + 7.15}] 32.4 [expr {$axis + 7.45}] 32.9
-pin OUT1 metal4 [expr {$axis - 5.45}] 22.0 [expr {$axis - 5.15}] 22.5
-pin OUT2 metal4 [expr {$axis + 5.15}] 22.0 [expr {$axis + 5.45}] 22.5
+pin D metal2 [expr {$x_d - 0.15}] 0 [expr {$x_d + 0.15}] 0.3
+pin LOP metal4 [expr {$axis - $x_lo - 0.15}] 45.1 [expr {$axis - $x_lo + 0.15}] 45.6
+pin LON metal4 [expr {$axis + $x_lo - 0.15}] 45.1 [expr {$axis + $x_lo + 0.15}] 45.6
+pin OUT1 metal4 [expr {$axis - 5.45}] 16.75 [expr {$axis - 5.15}] 17.25
+pin OUT2 metal4 [expr {$axis + 5.15}] 16.75 [expr {$axis + 5.45}] 17.25
 
 # Net names for the extraction
-foreach {net layer x y} [list DN metal2 [expr {$c2 - 1.1}] $y_mid DB metal3 $c4 $y_db \
-        S metal4 $axis $y_s SB metal3 $axis $y_sb] {
+foreach {net layer x y} [list DN metal3 $axis $y_dn DB metal2 [expr {$axis - 2.85}] $y_mid \
+        DT metal2 [expr {$axis + 2.7}] $y_mid S metal3 $axis $y_s SB metal3 $axis $y_sb \
+        VM metal3 $axis $y_vm XR metal2 [expr {$axis - 2.0}] $y_xr] {
     box values $x $y $x $y
     label $net c $layer
 }

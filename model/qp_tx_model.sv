@@ -114,31 +114,29 @@ module qp_ps_model #(
 
 endmodule
 
-// qp_lobuf: the self-biased inverter squares the LO about its own mean. The
-// threshold sets the duty cycle, and a first-order edge sets the slope.
+// qp_lobuf: the DC-coupled inverter squares the LO about the pin bias, which the
+// replica in qp_ps holds at its trip point. The threshold sets the duty cycle,
+// and a first-order edge sets the slope.
 module qp_lobuf_model #(
     parameter real STEP      = 5.0,
     parameter real VDD       = 1.2,
     parameter real DELAY     = 50.0,
     parameter real THRESHOLD = 0.0,
-    parameter real TAU_EDGE  = 10.0,
-    parameter real TAU_BIAS  = 2000.0
+    parameter real TAU_EDGE  = 10.0
 ) (
     input  logic tick,
     input  real  in,
     output real  out
 );
 
-    real late, mean, above, above_last, target, level;
-    real bias_share, edge_share;
+    real late, above, above_last, target, level;
+    real edge_share;
 
     qp_delay_model #(.STEP(STEP), .DELAY(DELAY)) line (tick, in, late);
 
-    // share of the way to its target that each first-order node covers in a step
+    // share of the way to its target that the edge covers in a step
     initial begin
-        bias_share = 1.0 - $exp(-STEP / TAU_BIAS);
         edge_share = 1.0 - $exp(-STEP / TAU_EDGE);
-        mean       = 0.0;
         above_last = 0.0;
         level      = 0.0;
         out        = 0.0;
@@ -148,8 +146,7 @@ module qp_lobuf_model #(
     // the step spent above the threshold; a bare comparison would round every
     // edge to the step and lose the selector's few-ps skew.
     always @(posedge tick) begin
-        mean  = mean + (late - mean) * bias_share;
-        above = late - mean - THRESHOLD;
+        above = late - THRESHOLD;
         if ((above > 0.0) == (above_last > 0.0))
             target = (above > 0.0) ? VDD : 0.0;
         else if (above > 0.0)

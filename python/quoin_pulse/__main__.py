@@ -13,18 +13,23 @@ from pathlib import Path
 import numpy as np
 
 from . import ports, pulses, settle, spectrum
-from .waves import MeasurementError, crossings, read_wrdata, uniform
+from .waves import MeasurementError, crossings, read_train, read_wrdata
 
-STEP = 1e-12
 PRBS_PERIOD = 127
-TRAIN = ["clk", "rst", "data", "mode", "out", "pulse", "out1", "out2", "lop", "lon"]
 
 
-def _train(path, extra=()):
-    time, columns = read_wrdata(path, TRAIN + list(extra))
-    grid, waves = uniform(time, columns, STEP)
-    waves["rst_n"] = waves.pop("rst")
-    return grid, waves
+def _margin_figures(time, waves, train, frames):
+    margins = [(trail, lead) for index, trail, lead in pulses.flip_margins(time, waves, train) if index in frames]
+    figures = [("flip_trail_ns", 1e9 * trail) for trail, _ in margins]
+    figures += [("flip_lead_ns", 1e9 * lead) for _, lead in margins]
+    return figures + [("flip_margin_ns", 1e9 * min(trail, lead)) for trail, lead in margins]
+
+
+def _symmetry_figures(train, frames):
+    step_01, step_10, step_first = pulses.flip_steps(train, frames)
+    return [("correlation", pulses.correlation(train, frames)),
+            ("flip_step_01_db", step_01), ("flip_step_10_db", step_10), ("flip_step_first_db", step_first),
+            ("gap_floor_pct", 100 * pulses.gap_floor(train, frames))]
 
 
 def _frame_figures(time, waves, train, frames):
@@ -37,15 +42,11 @@ def _frame_figures(time, waves, train, frames):
     figures.append(("residual_lo_db", residual.min()))
     if "cm" in waves:
         figures.append(("cm_gap_mv", 1e3 * pulses.gap_swing(time, waves["cm"], train, frames)))
-    margins = [(trail, lead) for index, trail, lead in pulses.flip_margins(time, waves, train) if index in frames]
-    figures += [("flip_trail_ns", 1e9 * trail) for trail, _ in margins]
-    figures += [("flip_lead_ns", 1e9 * lead) for _, lead in margins]
-    figures += [("flip_margin_ns", 1e9 * min(trail, lead)) for trail, lead in margins]
-    return figures
+    return figures + _margin_figures(time, waves, train, frames)
 
 
 def tx_prbs(folder, lead):
-    time, waves = _train(folder / "tx_prbs.dat", ["cm", "loa", "lob", "vdd", "idd"])
+    time, waves = read_train(folder / "tx_prbs.dat", ["cm", "loa", "lob", "vdd", "idd"])
     train = pulses.analyse(time, waves, lead)
     data = np.nonzero(~train.prbs)[0]
     prbs = np.nonzero(train.prbs)[0]
@@ -62,14 +63,26 @@ def tx_prbs(folder, lead):
                ("first_mv", 1e3 * train.pp[data[0]]),
                ("last_mv", 1e3 * train.pp[prbs[-1]])]
     figures += _frame_figures(time, waves, train, measured)
+    figures += _symmetry_figures(train, measured)
     figures += [("rise_lag_ns", 1e9 * train.lag[0]), ("fall_lag_ns", 1e9 * train.lag[1])]
     start = train.rises[prbs[0]]
     figures.append(("power_mw", 1e3 * pulses.power(time, waves["vdd"], waves["idd"], start, start + PRBS_PERIOD * train.period)))
     return figures
 
 
+def tx_flip(folder, lead):
+    time, waves = read_train(folder / "tx_flip.dat", ["loa", "lob"])
+    # one frame ahead of the lead, so that the first flip after reset has its margins too
+    period = pulses.analyse(time, waves, lead).period
+    train = pulses.analyse(time, waves, lead - period)
+    frames = np.nonzero((train.rises >= lead) & (train.rises + 2 * train.period <= time[-1]))[0]
+    failed = ~(train.absolute_ok & train.chain_ok)
+    figures = [("errors", int(np.count_nonzero(failed[frames]))), ("vpp_min_mv", 1e3 * train.pp[frames].min())]
+    return figures + _symmetry_figures(train, frames) + _margin_figures(time, waves, train, frames)
+
+
 def tx_sym(folder, lead, record="tx_sym.dat", extra=()):
-    time, waves = _train(folder / record, ["loa", "lob", *extra])
+    time, waves = read_train(folder / record, ["loa", "lob", *extra])
     train = pulses.analyse(time, waves, lead)
     # a frame's gap runs up to the next pulse, which the record must hold
     frames = np.nonzero(train.rises + 2 * train.period <= time[-1])[0]
@@ -97,7 +110,7 @@ def psd(record, plot=None):
 def startup(folder, runs, nodes, tolerance, tail):
     figures = []
     for run in runs:
-        time, waves = _train(folder / f"{run}.dat", ["vdd"] + nodes)
+        time, waves = read_train(folder / f"{run}.dat", ["vdd"] + nodes)
         final = waves["vdd"][-1]
         up = crossings(time, waves["vdd"], 0.9 * final, rising=True)
         if not len(up):
@@ -121,7 +134,7 @@ def startup(folder, runs, nodes, tolerance, tail):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="quoin_pulse")
-    parser.add_argument("bench", choices=["tx_prbs", "tx_sym", "tx_s11", "startup", "core_pulse", "psd"])
+    parser.add_argument("bench", choices=["tx_prbs", "tx_flip", "tx_sym", "tx_s11", "startup", "core_pulse", "psd"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--lead-ns", type=float, default=60.0)
     parser.add_argument("--runs", nargs="*", default=["startup_lo", "startup_late"])
@@ -135,6 +148,8 @@ def main(argv=None):
     try:
         if args.bench == "tx_prbs":
             figures = tx_prbs(folder, args.lead_ns * 1e-9)
+        elif args.bench == "tx_flip":
+            figures = tx_flip(folder, args.lead_ns * 1e-9)
         elif args.bench == "tx_sym":
             figures = tx_sym(folder, args.lead_ns * 1e-9)
         elif args.bench == "core_pulse":

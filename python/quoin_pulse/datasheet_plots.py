@@ -11,8 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import ports, pulses, spectrum  # noqa: E402
-from .__main__ import _train  # noqa: E402
-from .waves import MeasurementError, read_wrdata  # noqa: E402
+from .waves import MeasurementError, read_train, read_wrdata  # noqa: E402
 
 SIZE = (6.4, 4.0)
 DPI = 100
@@ -80,7 +79,7 @@ def pulse_corners(folders, output, lead=60e-9):
     for folder, colour in _folders(folders):
         corner, view = _run_text(folder)
         views.add(view)
-        time, waves = _train(folder / "tx_prbs.dat")
+        time, waves = read_train(folder / "tx_prbs.dat")
         train = pulses.analyse(time, waves, lead)
         ones = np.nonzero(train.bits == 1)[0]
         if not len(ones):
@@ -106,6 +105,35 @@ def pulse_corners(folders, output, lead=60e-9):
     axes.grid(alpha=0.3)
     axes.set_title(f"tx_prbs, one '1' frame at each corner ({'; '.join(sorted(views))})", fontsize=9)
     _save(figure, output, ", ".join(map(str, folders)))
+
+
+def flip_frames(folder, output, lead=60e-9):
+    """Each symbol's first pulse after a flip beside a steady pulse of that symbol, from tx_flip."""
+    folder = Path(folder)
+    corner, view = _run_text(folder)
+    time, waves = read_train(folder / "tx_flip.dat")
+    train = pulses.analyse(time, waves, lead)
+    frame = 1e9 * np.arange(train.frames.shape[1]) * (time[1] - time[0])
+
+    figure, panels = plt.subplots(1, 2, figsize=(SIZE[0], SIZE[1] * 0.8), sharey=True)
+    for axes, symbol, colour in zip(panels, (1, 0), COLOURS):
+        flips = np.nonzero((train.bits == symbol) & train.flip)[0]
+        steady = np.nonzero((train.bits == symbol) & (train.run >= pulses.STEADY_RUN))[0]
+        if not len(flips) or not len(steady):
+            raise MeasurementError(f"{folder}: no flip and steady pair of '{symbol}' frames")
+        after = flips[0]
+        reference = steady[np.argmin(np.abs(train.pp[steady] - np.median(train.pp[steady])))]
+        step = 20 * np.log10(train.pp[after] / train.pp[reference])
+        what = "first flip after reset" if train.first_flip[after] else "after a flip"
+        axes.plot(frame, 1e3 * train.frames[reference], "0.6", lw=1.6, label="steady")
+        axes.plot(frame, 1e3 * train.frames[after], colour, lw=0.7, label=f"{what}, {step:+.2f} dB")
+        axes.set_title(f"'{symbol}'", fontsize=9)
+        axes.set_xlabel("time in frame (ns)")
+        axes.grid(alpha=0.3)
+        axes.legend(loc="upper left", fontsize=7)
+    panels[0].set_ylabel("v(OUTP) - v(OUTN) (mV)")
+    figure.suptitle(f"tx_flip at {folder.name} ({corner}; {view})", fontsize=9)
+    _save(figure, output, str(folder))
 
 
 def spectrum_plot(freq, psd, figures, output, title):
@@ -175,10 +203,11 @@ def main(argv=None):
     parser.add_argument("--pulses", nargs="+", metavar="TX_PRBS_RUN", help="tx_prbs run folders, one per corner")
     parser.add_argument("--record", help="the model's long PRBS record")
     parser.add_argument("--s11", nargs="+", metavar="TX_S11_RUN", help="tx_s11 run folders")
+    parser.add_argument("--flip", metavar="TX_FLIP_RUN", help="a tx_flip run folder")
     parser.add_argument("--out", required=True, help="folder for the PNG files")
     args = parser.parse_args(argv)
-    if not (args.pulses or args.record or args.s11):
-        parser.error("give at least one of --pulses, --record and --s11")
+    if not (args.pulses or args.record or args.s11 or args.flip):
+        parser.error("give at least one of --pulses, --record, --s11 and --flip")
     out = Path(args.out)
     try:
         if not out.is_dir():
@@ -189,6 +218,8 @@ def main(argv=None):
             spectrum_mask(args.record, out / "spectrum_mask.png")
         if args.s11:
             s11_sweep(args.s11, out / "s11.png")
+        if args.flip:
+            flip_frames(args.flip, out / "flip_frames.png")
     except MeasurementError as error:
         print(f"Error: {error}")
         return 1

@@ -13,11 +13,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import pulses  # noqa: E402
-from .__main__ import _train  # noqa: E402
+from .waves import read_train  # noqa: E402
 
 
 def pulse_plot(folder, output, lead=60e-9):
-    time, waves = _train(Path(folder) / "tx_prbs.dat")
+    time, waves = read_train(Path(folder) / "tx_prbs.dat")
     train = pulses.analyse(time, waves, lead)
     frame = 1e9 * (np.arange(train.frames.shape[1]) * (time[1] - time[0]))
     one = int(np.nonzero(train.bits == 1)[0][0])

@@ -9,6 +9,7 @@ from .waves import MeasurementError, analytic, crossings, moving_mean
 GAP_GUARD = 0.1e-9
 GAP_FLOOR = 0.05
 WIDTH_LEVEL = 0.1
+STEADY_RUN = 3
 
 
 def prbs7(count):
@@ -61,6 +62,9 @@ class Train:
     lag: tuple
     absolute_ok: np.ndarray
     chain_ok: np.ndarray
+    run: np.ndarray
+    flip: np.ndarray
+    first_flip: np.ndarray
 
 
 def lo_period(time, waves):
@@ -88,6 +92,24 @@ def _width(time, envelope, peak_index, level):
     return t_right - t_left
 
 
+def _history(reset, bits):
+    """For each clock rise: how many rises before it sent the same bit (counted from the
+    record's start at most), whether its bit differs from the one before, and whether that
+    is the first change of bit after the last reset."""
+    run = np.zeros(len(bits), dtype=int)
+    flip = np.zeros(len(bits), dtype=bool)
+    for k in range(1, len(bits)):
+        flip[k] = bits[k] != bits[k - 1]
+        run[k] = 0 if flip[k] else run[k - 1] + 1
+    first = np.zeros(len(bits), dtype=bool)
+    held = np.nonzero(reset)[0]
+    if len(held):
+        changes = np.nonzero(flip[held[-1] + 1:])[0]
+        if len(changes):
+            first[held[-1] + 1 + changes[0]] = True
+    return run, flip, first
+
+
 def analyse(time, waves, lead):
     """Measure the pulses that follow every clock rise after lead.
 
@@ -109,6 +131,7 @@ def analyse(time, waves, lead):
     bits_all = np.array(sent_bits(reset, _levels(time, waves["data"], rises, threshold),
                                   _levels(time, waves["mode"], rises, threshold)))
     mode_all = _levels(time, waves["mode"], rises, threshold) & ~reset
+    run_all, flip_all, first_all = _history(reset, bits_all)
 
     keep = np.nonzero(rises >= lead)[0]
     keep = keep[keep < len(rises) - 1]
@@ -201,7 +224,8 @@ def analyse(time, waves, lead):
     chain = (np.sign(frames @ mean_pulse) == sign) & (pp >= 0.5 * np.median(pp))
 
     return Train(rises[keep], bits, mode_all[keep], starts, period, if_rise, if_fall, frames, envelopes,
-                 peak, pp, width, residual, floor, gap_start, gap_stop, lag, absolute, chain)
+                 peak, pp, width, residual, floor, gap_start, gap_stop, lag, absolute, chain,
+                 run_all[keep], flip_all[keep], first_all[keep])
 
 
 def widths(train, frames):
@@ -229,15 +253,55 @@ def gap_swing(time, values, train, frames):
     return max(swings)
 
 
-def correlation(train):
+def correlation(train, frames=None):
     """The least normalised correlation of a '1' frame with a negated '0' frame."""
-    ones, zeros = train.frames[train.bits == 1], train.frames[train.bits == 0]
+    frames = np.arange(len(train.bits)) if frames is None else np.asarray(frames)
+    bits, chosen = train.bits[frames], train.frames[frames]
+    ones, zeros = chosen[bits == 1], chosen[bits == 0]
     if not len(ones) or not len(zeros):
         raise MeasurementError("correlation needs both a '1' and a '0' frame")
     norms = np.outer(np.linalg.norm(ones, axis=1), np.linalg.norm(zeros, axis=1))
     if np.any(norms == 0):
         raise MeasurementError("a frame holds no signal")
     return float(np.min(-(ones @ zeros.T) / norms))
+
+
+def _worst(steps):
+    return max(steps, key=abs)
+
+
+def flip_steps(train, frames):
+    """Peak-to-peak of each pulse right after a phase flip against its symbol's steady pulses.
+
+    A steady pulse follows at least STEADY_RUN pulses of its own symbol. Returns the worst
+    step in dB, by magnitude and with its sign, of the 0-to-1 flips and of the 1-to-0 flips
+    other than the first after reset, and of that first flip.
+    """
+    frames = np.asarray(frames)
+    bits, run, pp = train.bits[frames], train.run[frames], train.pp[frames]
+    flip, first = train.flip[frames], train.first_flip[frames]
+    steps = {"01": [], "10": [], "first": []}
+    for symbol in (0, 1):
+        steady = pp[(bits == symbol) & (run >= STEADY_RUN)]
+        if not len(steady):
+            raise MeasurementError(f"no steady '{symbol}' pulse to compare the flips with")
+        reference = np.median(steady)
+        for n in np.nonzero((bits == symbol) & flip)[0]:
+            key = "first" if first[n] else ("01" if symbol else "10")
+            steps[key].append(20 * np.log10(pp[n] / reference))
+    names = {"01": "0-to-1 flip", "10": "1-to-0 flip", "first": "first flip after reset"}
+    for key, found in steps.items():
+        if not found:
+            raise MeasurementError(f"the frames hold no {names[key]}")
+    return _worst(steps["01"]), _worst(steps["10"]), steps["first"][0]
+
+
+def gap_floor(train, frames):
+    """The largest envelope at the start of a gap, as a share of its pulse's peak."""
+    floors = train.floor[np.asarray(frames)]
+    if np.any(np.isnan(floors)):
+        raise MeasurementError("a gap between pulses could not be found")
+    return float(floors.max())
 
 
 def flip_margins(time, waves, train):

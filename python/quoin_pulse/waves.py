@@ -6,6 +6,10 @@ from pathlib import Path
 import numpy as np
 
 
+STEP = 1e-12
+TRAIN = ["clk", "rst", "data", "mode", "out", "pulse", "out1", "out2", "lop", "lon"]
+
+
 class MeasurementError(Exception):
     """A figure can't be computed from the waveforms given."""
 
@@ -45,6 +49,14 @@ def read_wrdata(path, names, nested=False):
     if not nested and np.any(np.diff(scale) < 0):
         raise MeasurementError(f"{path}: its scale runs backwards")
     return scale, {name.lower(): table[:, header.index(name.lower())] for name in names}
+
+
+def read_train(path, extra=()):
+    """A transmitter bench's record on a uniform 1 ps grid, with rst renamed rst_n."""
+    time, columns = read_wrdata(path, TRAIN + list(extra))
+    grid, waves = uniform(time, columns, STEP)
+    waves["rst_n"] = waves.pop("rst")
+    return grid, waves
 
 
 def uniform(time, columns, step):

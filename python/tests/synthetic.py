@@ -11,7 +11,7 @@ SIGMA_PER_WIDTH = 1 / (2 * math.sqrt(2 * math.log(10)))
 
 def train(data, modes=None, period=2.5e-9, first=5e-9, step=1e-12, lo=4e9, width=1.4e-9, centre=1.6e-9,
           if_width=1.55e-9, amplitude=0.2, amplitudes=None, invert=False, floor=0.0, flip=0.45e-9,
-          skew=None, lag=0.0, ripple=0.0, vdd=1.2, supply_ma=5.0, cm_ring=0.0):
+          skew=None, lag=0.0, ripple=0.0, vdd=1.2, supply_ma=5.0, cm_ring=0.0, reset=0):
     """Waveforms of a pulse train, one pulse per clock rise.
 
     data and modes are the DATA and MODE levels at each rise, and the sent bits follow
@@ -19,11 +19,13 @@ def train(data, modes=None, period=2.5e-9, first=5e-9, step=1e-12, lo=4e9, width
     skew maps a rise index to a delay of that pulse alone, and lag delays every output pulse
     against the IF pulse. ripple is the share of the IF pulse that rides on it at twice the LO,
     as the mixer's switched RF nodes leave it. The output common mode carries 50 mV at twice the
-    LO under each pulse and a steady 4.4 GHz ring of amplitude cm_ring.
+    LO under each pulse and a steady 4.4 GHz ring of amplitude cm_ring. The first reset
+    rises are held in reset, which sends '0' whatever DATA is.
     """
     count = len(data)
     modes = modes if modes is not None else [0] * count
-    bits = np.array(sent_bits([False] * count, data, modes))
+    held = [k < reset for k in range(count)]
+    bits = np.array(sent_bits(held, data, modes))
     sign = (2 * bits - 1) * (-1 if invert else 1)
     amplitudes = amplitudes if amplitudes is not None else [amplitude] * count
     skew = skew or {}
@@ -58,7 +60,8 @@ def train(data, modes=None, period=2.5e-9, first=5e-9, step=1e-12, lo=4e9, width
     out2 = np.where(state > 0, lon, lop)
     gate = state * np.sin(2 * math.pi * lo * (time - 30e-12)) > 0
 
-    return time, {"clk": clk, "rst_n": np.full_like(time, vdd), **levels, "out": out, "cm": cm, "pulse": pulse,
+    rst_n = vdd * (time >= first + (reset - 0.5) * period) if reset else np.full_like(time, vdd)
+    return time, {"clk": clk, "rst_n": rst_n, **levels, "out": out, "cm": cm, "pulse": pulse,
                   "out1": out1, "out2": out2, "lop": lop, "lon": lon, "loa": vdd * gate, "lob": vdd * ~gate,
                   "vdd": np.full_like(time, vdd), "idd": np.full_like(time, -supply_ma * 1e-3)}, bits, rises
 

@@ -30,6 +30,8 @@ def test_missing_inputs_fail(tmp_path, capsys):
         datasheet_plots.pulse_corners([tmp_path / "typ"], tmp_path / "pulses.png")
     with pytest.raises(MeasurementError, match="no run folder"):
         datasheet_plots.s11_sweep([], tmp_path / "s11.png")
+    with pytest.raises(MeasurementError, match="run.sp: no such file"):
+        datasheet_plots.flip_frames(tmp_path / "slow", tmp_path / "flip.png")
     with pytest.raises(MeasurementError, match="no such record file"):
         datasheet_plots.spectrum_mask(tmp_path / "psd.txt", tmp_path / "psd.png")
 
@@ -41,3 +43,18 @@ def test_missing_inputs_fail(tmp_path, capsys):
     assert datasheet_plots.main(["--s11", str(folder), "--out", str(tmp_path)]) == 1
     assert "tx_s11.dat: no such waveform file" in capsys.readouterr().out
     assert not (tmp_path / "s11.png").exists()
+
+
+def test_flip_frames_plot(tmp_path):
+    from synthetic import train, write_wrdata
+
+    bits = [1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 0, 1, 1, 0]
+    time, waves, _, _ = train(data=[0] * 4 + bits + [0], reset=2)
+    waves["rst"] = waves.pop("rst_n")
+    folder = tmp_path / "slow"
+    folder.mkdir()
+    write_wrdata(folder / "tx_flip.dat", time, waves)
+    (folder / "run.sp").write_text("* run at ss, 1.08 V, -20 C\n")
+    (folder / "cells.spice").write_text("* The cells of bench tx_flip\n* qp_core, extracted by the project\n")
+    datasheet_plots.flip_frames(folder, tmp_path / "flip.png", lead=14.9e-9)
+    assert (tmp_path / "flip.png").stat().st_size > 10000

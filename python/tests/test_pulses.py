@@ -131,3 +131,75 @@ def test_flip_margins_on_both_sides():
 def test_power_of_known_current():
     time, waves, _, rises = train(data=DATA, supply_ma=5.0)
     assert pulses.power(time, waves["vdd"], waves["idd"], rises[0], rises[-1]) == pytest.approx(6e-3, rel=1e-6)
+
+
+# the flip pattern of tx_flip after two rises in reset and two lead-in zeros
+FLIP_BITS = [1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 0, 1, 1, 0]
+FLIP_DATA = [0, 0, 0, 0] + FLIP_BITS + [0]
+FLIP_START = 4
+
+
+def flip_run(scale=None, **options):
+    """A tx_flip-like train whose pulses at the given pattern places are scaled."""
+    amplitudes = [0.2] * len(FLIP_DATA)
+    for place, factor in (scale or {}).items():
+        amplitudes[FLIP_START + place] = 0.2 * factor
+    time, waves, bits, rises = train(data=FLIP_DATA, amplitudes=amplitudes, reset=2, **options)
+    result = pulses.analyse(time, waves, rises[FLIP_START] - 1e-10)
+    frames = np.arange(len(FLIP_BITS))
+    return result, frames
+
+
+def test_history_marks_the_first_flip_after_reset():
+    result, frames = flip_run()
+    assert list(np.nonzero(result.flip[frames])[0]) == [0, 7, 13, 14, 15, 17]
+    assert list(np.nonzero(result.first_flip)[0]) == [0]
+    assert list(result.run[frames][:8]) == [0, 1, 2, 3, 4, 5, 6, 0]
+
+
+def test_flip_steps_of_known_size():
+    result, frames = flip_run()
+    assert np.allclose(pulses.flip_steps(result, frames), 0.0, atol=0.01)
+    # first flip 10% up, the other 0-to-1 flips 5% up, the 1-to-0 flips 2% down
+    scale = {0: 1.10, 13: 1.05, 15: 1.05, 7: 0.98, 14: 0.98, 17: 0.98}
+    result, frames = flip_run(scale)
+    up, down, first = pulses.flip_steps(result, frames)
+    assert up == pytest.approx(20 * np.log10(1.05), abs=0.01)
+    assert down == pytest.approx(20 * np.log10(0.98), abs=0.01)
+    assert first == pytest.approx(20 * np.log10(1.10), abs=0.01)
+
+
+def test_flip_steps_pick_the_larger_step_in_either_order():
+    for first, second in ((1.035, 0.943), (0.943, 1.035)):
+        result, frames = flip_run({13: first, 15: second})
+        assert pulses.flip_steps(result, frames)[0] == pytest.approx(20 * np.log10(0.943), abs=0.01)
+    for first, second in ((0.965, 1.06), (1.06, 0.965)):
+        result, frames = flip_run({7: first, 17: second})
+        assert pulses.flip_steps(result, frames)[1] == pytest.approx(20 * np.log10(1.06), abs=0.01)
+
+
+def test_flip_steps_need_steady_pulses_flips_and_a_reset():
+    result, frames = flip_run()
+    with pytest.raises(MeasurementError, match="steady '0'"):
+        pulses.flip_steps(result, frames[:9])
+    with pytest.raises(MeasurementError, match="1-to-0 flip"):
+        pulses.flip_steps(result, np.array([3, 4, 5, 6, 10, 11, 12, 13, 15]))
+    time, waves, bits, rises = train(data=FLIP_DATA)
+    unreset = pulses.analyse(time, waves, rises[FLIP_START] - 1e-10)
+    with pytest.raises(MeasurementError, match="first flip after reset"):
+        pulses.flip_steps(unreset, frames)
+
+
+def test_correlation_over_chosen_frames():
+    # the neighbours' tails take a little more than the carrier's phase
+    result, frames = flip_run(skew={FLIP_START + 9: 12.6e-12})
+    assert pulses.correlation(result, frames) == pytest.approx(np.cos(2 * np.pi * 4e9 * 12.6e-12), abs=0.01)
+    others = frames[frames != 9]
+    assert pulses.correlation(result, others) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_gap_floor_of_known_carrier():
+    # a narrow output pulse leaves under 0.2% of its own tail at the start of the gap
+    for floor in (0.02, 0.04):
+        result, frames = flip_run(floor=floor, width=0.7e-9, if_width=1.3e-9)
+        assert pulses.gap_floor(result, frames) == pytest.approx(floor, abs=0.003)

@@ -170,6 +170,47 @@ The steering and margins hold on da_tail's drive estimate. The transmitter bench
 7. The two windows of ps_skew were unequal, because the D = 0 window had never followed a flip. Both windows now start 3 ns after a flip.
 8. In tx_prbs at slow the pulse right after a phase flip was up to 24% smaller than the others (301 mV against 378 mV in a short run, 289 mV least over the PRBS period), so output_vpp missed 300 mV there. Each flip connects an OUT node that holds one LO pin's instantaneous voltage to the other pin, which kicks both pin biases apart by tens of millivolts (9 ns to recover through 4.4 kohm and the 2 pF coupling). The LO buffer's self-bias followed that step with its 8 ns time constant, so LOA and LOB ran at duty cycles of 61% and 29% during the next pulse. RF is now 5.2 kohm, which makes that time constant 1.4 ns, and the same short run gives 366 to 387 mV. A lower pin bias resistance (1.3 kohm Thevenin) made it worse (340 mV least) and was not kept. The buffer loop's phase margin rose to 96 to 113 degrees, and the duty cycle at slow is 48%.
 
+## qp_ps and qp_lobuf, second cut: both symbols alike after a phase flip
+
+At slow on the extracted core the pulse right after a phase flip differed between the symbols (review cases X1 and Y1): over one PRBS period the least correlation of a '1' frame with a '0' frame was 0.951, against 0.9996 at typ. tx_flip (benches/tx_flip.sp) was written for this. It sends the first flip after reset, seven '1' bits (PRBS-7's longest run), six '0' bits and then single bits, and prints the step of each flip's pulse against the steady pulses of the same symbol.
+
+### Cause
+
+A copy of tx_flip at slow on the extracted core of f730e5b, with S, SB, OUT1, OUT2, the LO pins, both buffer gates G and first-stage outputs X1, DRT, the mixer gates and LOA and LOB written out, gave:
+
+| Figure | After a 0-to-1 flip | After a 1-to-0 flip | Steady |
+|---|---|---|---|
+| S, 10-90% edge | 163 ps | 111 ps | |
+| SB, 10-90% edge | 59 ps | 62 ps | |
+| S against SB at 50% | 5 ps later | 28 ps earlier | |
+| LOA and LOB both high during the flip | 88 to 90 ps | 0 ps | never |
+| LOA + LOB duty over the next pulse | 74.8 to 78.1% | 90.9 to 93.5% | 89.5 to 90.3% |
+| LOA / LOB duty, first flip after reset | 43.5 / 33.7% | | 45.2 / 45.1% |
+| Step of the next pulse | +0.44 dB worst, +0.36 dB first flip | +0.13 dB worst | |
+
+S reaches the gates through the always-on gate from DB, so it inherits DB's slow slew, and on a 0-to-1 flip it takes 163 ps while SB falls in 59 ps. For about 150 ps the nFETs of the new path are not yet on and the pFETs of the old one not yet off, so OUT1 is held by the pFETs alone and sits at 0.65 to 0.75 V instead of following either pin, and OUT2 sits near 0.15 V. The buffers pass that as a 90 ps stretch with both outputs high. The first stage of each buffer is self-biased through RF from X1 into G behind CIN, with a 1.4 ns time constant, so the stretch moves G: over the pulse after the first flip G of buffer B sat 21 mV above its steady level and G of A 5 mV below, which split the duty cycles 43.5 / 33.7%. The flip also moves charge onto the LO pins. Every flip at this LO phase pushed LOP up and LON down, whatever its direction, because each OUT node carries one pin's voltage across to the other pin, and the pins' means stood 43 mV apart after three flips in a row. Behind CIN that offset only reaches G as a step that decays with the same 1.4 ns.
+
+### Fix
+
+The cause is removed in both places where the flip entered:
+
+1. The LO buffers are DC-coupled (CIN and RF are gone), so no node in a buffer remembers a flip. qp_ps biases the LO pins on VM from a self-biased replica of the buffers' first stage (MRP and MRN with RR from XR back to VM and CM on VM), so the pins sit at the buffers' trip point at every corner. The bias loop is now the replica's, which lobuf_loop measures with nothing cut, and VM is a bias node of the startup bench.
+2. S comes from its own inverter behind the always-on gate, which now carries DN, so both select lines have an inverter's edge. S and SB cross within 8 ps of each other at typ, slow and fast, with edges of 24 to 58 ps (a short scratch deck of qp_ps into its buffers and mixer, on the schematics).
+3. Each pin's bias resistance fell from 4.4 to 1.1 kohm (two 2.2 kohm rppd in parallel from VM), so the charge of one flip has decayed by the pulse after next (2.2 ns with the bench's 2 pF coupling), where 4.4 kohm let it pile up over several flips.
+
+Attempts, each by signoff sim of tx_flip at slow on the schematics (no wiring, so the figures read better than the extraction):
+
+| Attempt | Correlation | Worst step, 0-to-1 / 1-to-0 / first flip (dB) | Pin means apart, most |
+|---|---|---|---|
+| f730e5b as it was | 0.9942 | +0.22 / +0.01 / +0.16 | 34 mV |
+| DC-coupled buffers and the replica, 4.4 kohm | 0.9962 | -0.02 / -0.02 / -0.04 | 64 mV |
+| and the new driver | 0.9940 | -0.03 / -0.06 / -0.04 | 74 mV |
+| and 1.1 kohm pin bias | 0.9988 | +0.01 / -0.02 / -0.04 | 35 mV |
+
+The DC-coupled buffers took away the step, but not all of the split: with nothing to high-pass the pin offset, buffer A and B ran up to 20 points apart in duty after three flips, and the faster driver, whose edges move the charge in less time, made the kick larger still. Only the shorter pin time constant brought the correlation back. The lower resistance loads the pins, and the differential LO at the pins fell by 3% (1.193 to 1.159 V peak at slow, schematics).
+
+4. With the replica a whole finger of the first stage, LOA and LOB ran at 53 to 54% duty at slow on the extraction and 51% at typ, so the two halves of the ring overlapped and the least pulse at slow fell from 394 to 372 mV. MRN at 1 um puts VM about 40 mV over the stage's trip point and the duty at 47 to 49% (ps_skew on the schematics). On the schematics that gave 419, 472 and 477 mV at slow, typ and fast against 400, 453 and 454 mV with MRN at 2 um, with the same correlation. Kept.
+
 ## Layout
 
 The four leaves and qp_core are drawn by layout/core.tcl in Magic, from the kit's device generators and a few painting helpers, with one file for each cell (layout/CELL.tcl). `make gds` runs Magic once for each cell and writes build/layout/CELL.gds, then layout/extblock.py adds the EXTBlock layer that Magic leaves out of rppd. qp_core.gds holds the four leaves as subcells. signoff/qp_core.toml checks the five cells against their netlisted schematics and spice/qp_core.spice, and runs core_pulse on the extracted core. `make layout` builds the GDS, makes that whole run and draws doc/plots/core_layout.png with layout/plot_layout.py.
