@@ -11,11 +11,11 @@ The block diagram, pins and operating conditions are in doc/datasheet.md.
 | Block | What it is |
 |---|---|
 | qp_pg | A front delay of two starved ramps, a slow branch of one constant-current ramp whose NAND with the fast edge makes the pulse, and a current-limited output stage with a held source and a delayed sink that shapes the quasi-Gaussian PULSE. The ramp current is I0 = VCTRL times the conductance of a 62.5 kohm rppd in parallel with 40.4 fF of cap_cmim switched at the clock, so delta holds over the passive corners and the supply. Not drawn; simulated from its schematic. |
-| qp_ps | Four transmission gates and a complementary driver whose true side passes an always-on gate, with the LO pins biased at VDD/2 through 4.4 kohm. Drawn, gates in mirrored pairs. |
-| qp_lobuf | cap_cmim coupling, an inverter self-biased through an rppd, and two tapered inverters. Two instances, drawn mirrored about the core's axis. |
+| qp_ps | Four transmission gates and a complementary driver whose true side passes an always-on gate ahead of its own inverter, so S and SB both come from inverters and cross within a few ps. The LO pins are biased through 1.1 kohm each from VM, the output of a self-biased replica of the LO buffers' first stage. Drawn, gates in mirrored pairs. |
+| qp_lobuf | Three tapered inverters, DC-coupled to the phase selector's output, whose input bias is the pins' VM, so no node in the buffer remembers a phase flip. Two instances, drawn mirrored about the core's axis. |
 | qp_mixer | Four nFET switches in a ring, their gates AC-coupled and biased from a diode-connected replica about 0.17 V above threshold. Drawn, the quad common-centroid. |
 | qp_da | AC-coupled nFET pair with cascodes and a 9.6 mA tail (typ) from a self-biased Vgs/R reference with start-up, the cascode gate bootstrapped from the tail node, R1 = 116 ohm across the outputs and the tank capacitors. 63 MOS fingers; drawn with the pair and cascodes interdigitated with dummies and the tail on the axis. |
-| qp_core | The drawn core, hand-written in spice/qp_core.spice: qp_ps, two qp_lobuf, qp_mixer with IFN on VSS, and qp_da. 456 x 240.5 um, 135 MOS fingers of which 10 are dummies. RFP and RFN cross once between the mixer and the driver with VSS shields, so each sees LOA and LOB alike. |
+| qp_core | The drawn core, hand-written in spice/qp_core.spice: qp_ps, two qp_lobuf, qp_mixer with IFN on VSS, and qp_da. 456 x 234.85 um, 144 MOS fingers of which 10 are dummies. RFP and RFN cross once between the mixer and the driver with VSS shields, so each sees LOA and LOB alike. |
 | qp_logic | The DRT register on the rising clock edge, the PRBS-7 self-test source and the mode select, in SystemVerilog. |
 
 ![The drawn core, qp_core, from its GDS](doc/plots/core_layout.png)
@@ -43,7 +43,7 @@ The project needs the sign-off command `signoff`, installed on this machine, wit
     make typ     # the whole transmitter at 1.2 V and 27 C, one PRBS-7 period
     make test    # the test command: the measurement tests, then signoff run on each configuration
 
-`make all` netlists the schematics, compiles the logic, draws the core's GDS with Magic (layout/core.tcl and one script per cell) and writes the finger-merged extraction that the benches simulate (`make merged`). `make corners` runs tx_prbs at typical, slow and fast, and `make mc` runs tx_sym on ten fixed-seed mismatch samples. `make layout` draws, checks and extracts the core (signoff/qp_core.toml: DRC, LVS, extraction, core_pulse and the planted layout fault), reruns tx_prbs, tx_s11 and tx_sym at typ on the extraction, and redraws doc/plots/core_layout.png. `make crossings` runs each block's shortest bench once at the thirteen crossings of the specification's ranges that CI does not run (benches/crossings.toml), then tx_sym with three mismatch samples at the three worst, and writes doc/crossings.md; it runs outside CI. `make flow` runs qp_logic through the stock OpenROAD flow in build/flow (flow/run.sh), times each corner alone and rewrites the bridge delays that the transmitter benches take from it (spice/qp_logic_delays.spice); the flow bench in signoff runs the same script and fails when the committed delays differ from its run. `make model` runs the model bench at one corner (`make model CORNER=slow`; typ by default): the model's block benches (model/blocks), the model built from them, and the tx_sym pattern on the model and on the extracted core. `make psd` runs 127 x 64 PRBS-7 pulses on the model at one corner and prints the spectrum's -10 dB band and its low-band level. The model runs in Icarus Verilog, which takes about two minutes for the long PRBS at the model's 5 ps step, so Verilator was not needed. `make plots` redraws the datasheet's curves from the last `make test`. CI (`.ci/run`) installs what it needs, builds the netlists, the logic and the layout from source and runs `make test`.
+`make all` netlists the schematics, compiles the logic, draws the core's GDS with Magic (layout/core.tcl and one script per cell) and writes the finger-merged extraction that the benches simulate (`make merged`). `make corners` runs tx_prbs at typical, slow and fast, then at slow and fast with the LO a quarter, a half and three quarters of a cycle later, and writes every figure to doc/lo_phase.md. `make mc` runs tx_sym on ten fixed-seed mismatch samples at typical, slow and fast and writes doc/mismatch.md. Both run outside CI, and their records list failures too. `make layout` draws, checks and extracts the core (signoff/qp_core.toml: DRC, LVS, extraction, core_pulse and the planted layout fault), reruns tx_prbs, tx_s11 and tx_sym at typ on the extraction, and redraws doc/plots/core_layout.png. `make crossings` runs each block's shortest bench once at the thirteen crossings of the specification's ranges that CI does not run (benches/crossings.toml), then tx_sym with three mismatch samples at the three worst, and writes doc/crossings.md; it runs outside CI. `make flow` runs qp_logic through the stock OpenROAD flow in build/flow (flow/run.sh), times each corner alone and rewrites the bridge delays that the transmitter benches take from it (spice/qp_logic_delays.spice); the flow bench in signoff runs the same script and fails when the committed delays differ from its run. `make model` runs the model bench at one corner (`make model CORNER=slow`; typ by default): the model's block benches (model/blocks), the model built from them, and the tx_sym pattern on the model and on the extracted core. `make psd` runs 127 x 64 PRBS-7 pulses on the model at one corner and prints the spectrum's -10 dB band and its low-band level. The model runs in Icarus Verilog, which takes about two minutes for the long PRBS at the model's 5 ps step, so Verilator was not needed. `make plots` redraws the datasheet's curves from the last `make test`. CI (`.ci/run`) installs what it needs, builds the netlists, the logic and the layout from source and runs `make test`.
 
 ## Repository
 

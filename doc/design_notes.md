@@ -217,19 +217,19 @@ The four leaves and qp_core are drawn by layout/core.tcl in Magic, from the kit'
 
 | Cell | Size | MOS fingers drawn | Extracted devices |
 |---|---|---|---|
-| qp_lobuf | 14.2 x 31.8 um | 12 | 12 MOS, 1 cap_cmim, 1 rppd |
+| qp_lobuf | 7.2 x 15.4 um | 12 | 12 MOS |
 | qp_mixer | 47.0 x 41.8 um | 9 | 9 MOS, 4 cap_cmim, 13 rppd |
-| qp_ps | 22.0 x 33.15 um | 29 | 29 MOS, 4 rppd |
+| qp_ps | 24.0 x 45.6 um | 38 | 38 MOS, 5 rppd, 1 cap_cmim |
 | qp_da | 456.0 x 112.5 um | 73, of which 10 dummies | 73 MOS, 9 cap_cmim, 8 rppd |
-| qp_core | 456.0 x 240.5 um | 135 | 135 MOS, 15 cap_cmim, 27 rppd |
+| qp_core | 456.0 x 234.85 um | 144 | 144 MOS, 14 cap_cmim, 26 rppd |
 
 ![qp_core as drawn, from build/layout/qp_core.gds](plots/core_layout.png)
 
-qp_lobuf has its input capacitor on top and the three inverters in a row below it, VSS along the bottom and VDD along the top on metal1. IN is on metal4 at the top edge and OUT on metal2 at the right edge, so qp_core can place a mirrored copy for LOB. Every two-finger device uses its shared middle strip as the drain.
+qp_lobuf is the three inverters in a row, VSS along the bottom and VDD along the top on metal1. IN is on metal5 right over the first stage's input via and OUT on metal2 at the right edge, so qp_core can place a mirrored copy for LOB. Every two-finger device uses its shared middle strip as the drain. (Until the second cut of qp_ps and qp_lobuf the cell also held its input capacitor on top and the feedback resistor, 14.2 x 31.8 um.)
 
 In qp_mixer the four switches are one row of eight 3 um fingers, gated A1 B2 A2 B1 B1 A2 B2 A1, so all four share one centroid and every RF strip lies between one A gate and one B gate. The IF and RF strips go down to buses below the row, and the gate pairs are joined above it on metal1 to metal4. The coupling capacitors form a 2 x 2 array with A on the left and B on the right, and each 58 um bias resistor is three segments of 19.33 um in series, in columns outside the capacitors. RFP and RFN leave at the bottom edge on metal4, one on each side of the axis, and LOA and LOB come in on TopMetal1 at the left and right edges, far from the RF wiring. The extraction gives RFP 0.091 fF to the A gates and 0.096 fF to the B gates, RFN 0.083 fF and 0.069 fF, and no coupling from LOA or LOB to either RF net.
 
-qp_ps has the driver in a row at the bottom and the transmission gates above it, one pMOS and one nMOS of four fingers on each side of the axis, with strips LOP OUT1 LON OUT1 LOP on the left and their mirror image on the right. The LO pin bias resistors stand at the sides. MTN was changed from one finger to two (still 4 um), so that its strips line up with those of MTP.
+qp_ps has the driver in a row at the bottom and the transmission gates above it, one pMOS and one nMOS of four fingers on each side of the axis, with strips LOP OUT1 LON OUT1 LOP on the left and their mirror image on the right. The LO pin bias resistors stand at the sides, each side's pair in parallel. Since the second cut the driver row holds the S and SB inverters as mirror images 1.15 um either side of the axis, so both select lines run up side by side on metal2 and along metal3 to the gates, and the replica, RR and CM sit on top, CM on the axis with its TopMetal1 plate as VM reaching both sides' resistors. MTN was changed from one finger to two (still 4 um), so that its strips line up with those of MTP.
 
 The four leaf schematics have lost their estimated wire loads (qp_da's XCW1 to XCW7 went with its layout). signoff/quoin_pulse.toml carries layout keys for qp_ps, qp_lobuf and qp_mixer only, so until qp_da and qp_core get theirs the transmitter benches simulate the driver with no wiring and leave out the wiring between the blocks.
 
@@ -266,7 +266,7 @@ The extraction gives 1166 fF of wiring in qp_da. S carries the largest part, 240
 
 ### qp_core
 
-qp_core places the driver along the bottom, the mixer above the driver's axis, the two LO buffers above the mixer as mirror images about the axis (xlba is flipped, so that both outputs face outward) and the phase selector on top. OUT1 and OUT2 go down from the phase selector on metal5 to the buffer inputs. LOA and LOB leave the outer edges of the buffers on TopMetal1, run down outside the mixer and enter its LO pins at the sides. D comes in from the left under the phase selector. PULSE comes in from the left into the mixer's IFP over 16.6 um, between VSS shields on metal3 and under a VSS plate on metal4, and LOA comes no closer than 16.5 um above it. IFN is tied to VSS on the mixer's ring. A VDD and a VSS strap on metal3 right of the mixer take the rails of every leaf.
+qp_core places the driver along the bottom, the mixer above the driver's axis, the two LO buffers above the mixer as mirror images about the axis (xlba is flipped, so that both outputs face outward) and the phase selector on top. OUT1 and OUT2 go straight down from the phase selector on metal5 onto the buffer inputs, 28 um each and mirror images (17.0 and 16.9 fF in the extraction, against 18.6 and 18.4 fF with the first cut's jogged routes). LOA and LOB leave the outer edges of the buffers on TopMetal1, run down outside the mixer and enter its LO pins at the sides. D comes in from the left under the phase selector. PULSE comes in from the left into the mixer's IFP over 16.6 um, between VSS shields on metal3 and under a VSS plate on metal4, and LOA comes no closer than 16.5 um above it. IFN is tied to VSS on the mixer's ring. A VDD and a VSS strap on metal3 right of the mixer take the rails of every leaf.
 
 RFP and RFN leave the mixer 2.6 um left and right of the axis. They cross once, RFP on metal4 over RFN on metal3, and then run out on metal4 arms to INP on the right and INN on the left. Each net is 54.5 um long, half of it on each side of the axis. VSS shields on metal4 flank the pair from the mixer down to the arms, one more runs between the two nets down to the crossing, and one runs above each arm.
 
@@ -275,11 +275,11 @@ The nets that the transmitter benches probe inside the core are labelled on meta
 | Nets | Names in build/extracted/qp_core.spice |
 |---|---|
 | core nets | out1, out2, loa, lob, rfp, rfn |
-| LO buffer inputs | xlba_g, xlbb_g |
+| LO buffer bias (the replica's VM) | xps_vm |
 | mixer gates and replica | xmix_ga1, xmix_ga2, xmix_gb1, xmix_gb2, xmix_bias |
 | driver | xda_gp, xda_gn, xda_s, xda_tg, xda_cg, xda_vg, xda_e, xda_a |
 
-`signoff extract signoff/qp_core.toml qp_core` gives 135 MOS (the 125 fingers of the schematic and the driver's 10 dummies), 15 cap_cmim and 27 rppd, and the run gives qp_core.wiring_fF = 1422 fF. The extraction lists no capacitor at all between LOA or LOB and any of RFP, RFN, OUTP and OUTN. Its smallest listed capacitor is 0.006 fF. The LO reaches the RF nets only inside the mixer, through its gates:
+`signoff extract signoff/qp_core.toml qp_core` gives 144 MOS (the 134 fingers of the schematic and the driver's 10 dummies), 14 cap_cmim and 26 rppd, and the run gives qp_core.wiring_fF = 1422 fF. The extraction lists no capacitor at all between LOA or LOB and any of RFP, RFN, OUTP and OUTN. Its smallest listed capacitor is 0.006 fF. The LO reaches the RF nets only inside the mixer, through its gates:
 
 | Net | LOA, LOB | A gates | B gates |
 |---|---|---|---|
@@ -352,6 +352,11 @@ A fault that swaps RFP and RFN between the mixer and the driver would turn every
 19. LVS found seven pMOS against six, because the mirror's end dummies had their gates on E with the active fingers and only their source and drain on VDD. A dummy is dropped only with all its terminals on one net, so the mirror's gates are now joined on a bar over the 24 active pads, and the dummies' gates go to their VDD end strips.
 20. With metal2 on every strip of the tail, as the generator draws strips with vias, the extraction gave S 493 fF to VSS. The tail's strips are metal1 only now and the bars take them on stacked vias from metal1, which gives 240 fF.
 21. In qp_core, D missed the phase selector's input by 8 um (LVS: port D lacked its two gates), because its x was taken from the selector's axis instead of its origin.
+22. In the second cut of qp_ps, the LO join wire ran 0.15 um above the cell's top edge, because a wire is squared off half a width past its end. It now ends inside the cell.
+23. Moving the first stage's drain in qp_lobuf 0.8 um off its gate line cut IN to X1 only from 0.53 to 0.44 fF and added 0.19 fF to X1, since most of that coupling is inside the device. It was put back.
+24. cap_cmim's first terminal is its top plate, so CM's TopMetal1 plate is VM and its metal5 plate is VSS, and VM leaves CM on TopMetal1 tabs rather than through metal5.
+25. The always-on gate's old pMOS tie to VSS on its inner side would have landed on S's new input via. Both of its gate ties are now on its outer side, the nMOS one on metal2 so that it crosses the pMOS one.
+26. The via4 that takes CM's bottom plate down to VSS is kept 0.9 um from the MIM, because Magic's MIM.i asks 0.81 um, which the KLayout deck does not check.
 
 Magic's own DRC flags TopMetal1 that leaves a capacitor's top plate as within 0.6 um of the MIM (MIM.e), although that metal is the plate's own net. The kit's KLayout deck, which signoff uses, passes it.
 
