@@ -14,12 +14,12 @@ C {opin.sym} 1800 140 0 0 {name=p7 lab=OUT2}
 T {LO pin bias} -1000 -700 0 0 0.3 0.3 {}
 T {Trip-point replica} -1000 -1100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 -960 0 0 {name=MRP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 -840 0 0 {name=MRN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -840 0 0 {name=MRN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 -990 1 0 {name=l40 lab=VDD}
 C {lab_pin.sym} -780 -960 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} -780 -810 1 1 {name=l42 lab=VSS}
 C {lab_pin.sym} -780 -840 0 1 {name=l43 lab=VSS}
-T {qp_lobuf's first-stage finger with half the nFET: VM sits about 40 mV over that stage's trip point, which puts LOA and LOB just under 50% duty (47 to 49%), where the ring passes the most} -700 -1040 0 0 0.2 0.2 {}
+T {one finger of qp_lobuf's first stage, so VM sits at its trip point and LOA and LOB run at 50 to 54% duty; less duty gives more pulse but a larger common-mode kick at each flip} -700 -1040 0 0 0.2 0.2 {}
 N -780 -930 -780 -900 {lab=XR}
 N -780 -900 -780 -870 {lab=XR}
 N -820 -960 -820 -900 {lab=VM}

@@ -182,10 +182,10 @@ foreach side {-1 1} {
     wire metal4 0.3 $x [dict get $p_bus OUT] $x [dict get $n_bus OUT]
 }
 
-# Replica of qp_lobuf's first stage, drawn as that stage is (its nMOS half a
-# finger wide), on the VSS rail of the gates with its own VDD rail above
+# Replica of one finger of qp_lobuf's first stage, drawn as that stage is,
+# on the VSS rail of the gates with its own VDD rail above
 set y_rn 31.9
-set w_rn 1.0
+set w_rn 2.0
 set y_rp 35.3
 set y_rmid 34.65
 set y_rvdd 39.2

@@ -23,7 +23,7 @@ DATA, MODE, RST_N ─┘           ▲   └─ OUT2 ─► qp_lobuf ─ LOB ─
                            LOP, LON
 ```
 
-qp_pg turns each clock rise into a single-ended IF pulse whose width is the delay of a current-starved branch less a fast one, with current-limited edges that round it. qp_logic registers the bit on the clock rise, so the phase selector qp_ps flips in the gap ahead of the pulse. The two self-biased LO buffers square the selected LO phases, and the four-switch ring mixer moves the IF pulse to the LO. The cascode driver qp_da, with its tank and matching resistor, drives the port.
+qp_pg turns each clock rise into a single-ended IF pulse whose width is the delay of a current-starved branch less a fast one, with current-limited edges that round it. qp_logic registers the bit on the clock rise, so the phase selector qp_ps flips in the gap ahead of the pulse. The two LO buffers square the selected LO phases. They are DC-coupled to the selector and biased through the LO pins from a self-biased replica of their first stage, so a phase flip leaves nothing behind in them. The four-switch ring mixer moves the IF pulse to the LO. The cascode driver qp_da, with its tank and matching resistor, drives the port.
 
 ![The drawn core](plots/core_layout.png)
 
@@ -36,7 +36,7 @@ qp_pg turns each clock rise into a single-ended IF pulse whose width is the dela
 | RST_N | input | Active low, asynchronous. Holds DRT low and loads the PRBS with all ones |
 | DATA | input | The bit sent while MODE is low, sampled on the rising clock edge; change it on the falling edge |
 | MODE | input | Low sends DATA, high sends the PRBS-7, which advances only while MODE is high |
-| LOP, LON | input | 4 GHz differential LO, 0 dBm into 50 ohm on each side, AC-coupled. Biased at VDD/2 inside |
+| LOP, LON | input | 4 GHz differential LO, 0 dBm into 50 ohm on each side, AC-coupled. Biased inside through 1.1 kohm at the LO buffers' trip point (about VDD/2) |
 | VCTRL | input | 0.3 V at every corner, from at most 1 kohm. A higher voltage lengthens the pulse |
 | OUTP, OUTN | output | Differential output, each to a 1.5 nH tank inductor at VDD, AC-coupled to the 100 ohm port |
 

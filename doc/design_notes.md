@@ -209,7 +209,7 @@ Attempts, each by signoff sim of tx_flip at slow on the schematics (no wiring, s
 
 The DC-coupled buffers took away the step, but not all of the split: with nothing to high-pass the pin offset, buffer A and B ran up to 20 points apart in duty after three flips, and the faster driver, whose edges move the charge in less time, made the kick larger still. Only the shorter pin time constant brought the correlation back. The lower resistance loads the pins, and the differential LO at the pins fell by 3% (1.193 to 1.159 V peak at slow, schematics).
 
-4. With the replica a whole finger of the first stage, LOA and LOB ran at 53 to 54% duty at slow on the extraction and 51% at typ, so the two halves of the ring overlapped and the least pulse at slow fell from 394 to 372 mV. MRN at 1 um puts VM about 40 mV over the stage's trip point and the duty at 47 to 49% (ps_skew on the schematics). On the schematics that gave 419, 472 and 477 mV at slow, typ and fast against 400, 453 and 454 mV with MRN at 2 um, with the same correlation. Kept.
+4. With the replica a whole finger of the first stage, LOA and LOB run at 53 to 54% duty at slow on the extraction and 50 to 51% at typ and fast, so the two halves of the ring overlap a little and the least pulse at slow is 372 mV, against 394 mV in the first cut. A narrower MRN puts VM over the stage's trip point and the duty under 50%. At 1 um (duty 47 to 49%, ps_skew on the schematics) tx_flip on the extraction gave 396, 433 and 430 mV at slow, typ and fast with the same correlation. It was not kept: while both halves are off, each flip leaves a longer stretch with LOA and LOB low, and the output common mode in a gap that holds a flip rose from 13 to 16 mV to 22 to 27 mV at fast and to 29 mV at typ with the LO 62.5 ps later (tx_flip), and tx_prbs at fast with the LO a quarter or three quarters of a cycle later reached 30.4 and 31.0 mV against the output_cm_gap row's 25 mV (make corners on that design). At 1.6 um one gap still reached 25.5 mV at typ with the LO 62.5 ps later. MRN stays at 2 um.
 
 ## Layout
 
@@ -377,7 +377,7 @@ signoff/quoin_pulse.toml lists qp_core and the four drawn leaves with their layo
 
 These stay in signoff/pending, each with its figure. Each attempt at them is recorded here.
 
-- slow_symmetry: the slow-corner symmetry under mismatch (item 6 above). With R1 and CSC of item 7, signoff sim tx_sym at slow with the same ten seeds gives 0.9483 to 0.9790 over nine samples, one under 0.95, and the tenth stops at the gap floor (5.1%). No change aimed at it has been tried yet.
+- slow_symmetry: the slow-corner symmetry under mismatch (item 6 above). With R1 and CSC of item 7, signoff sim tx_sym at slow with the same ten seeds gives 0.9483 to 0.9790 over nine samples, one under 0.95, and the tenth stops at the gap floor (5.1%). No change aimed at it has been tried yet. The second cut of qp_ps and qp_lobuf is aimed at it (section "qp_ps and qp_lobuf, second cut"). `make mc` on the circuits of 9456931 (doc/mismatch.md) gives 0.9924 least over seven of ten samples at slow and 0.9985 least over all ten at fast, and the other three slow samples stop at the gap floor (5.0, 5.5 and 5.9%), so the item stays open with gap_floor.
 - gap_floor: the output envelope at the start of the gap was 5.2 and 5.5% of the peak in two of three tx_sym samples at ss_cold_low_split before item 7, and is 5.0, 5.6 and 5.5% in all three after it, above the 5% at which the architecture's width code stops, so that crossing gives no width and no correlation. pg_timing gives an IF tail of 5.89% there and 4.3 to 4.6% at the other ss crossings, so the tail of qp_pg's output stage at slow is where to look first. doc/crossings.md has the figures.
   - Cause, from pg_timing at ss_cold_low_split run by hand with PULSE, NBB, K1, GN and GK written out: when NBB stops the source, PULSE falls on its load alone for about 0.37 ns, until K1 has ramped down and GN turns the current-limited sink on, with the clamp GK 0.13 ns after it. At ss that passive fall is slowest, so PULSE reaches its 10% point just as the sink turns on and is still at about 2% when the gap starts 0.1 ns later.
   - Attempt 1 (not kept): MNCK, K1's starver, from 4 to 6 um and to 8 um, on scratch copies of the pg_timing deck. The IF tail at ss_cold_low_split fell from 5.89 to 2.65% (6 um) and 1.53% (8 um), but the sink also ends the pulse earlier at every corner: the IF width fell from 1.510 to 1.469 ns there, from 1.372 to 1.309 ns at typ and from 1.239 to 1.188 ns at ff_hot_high_split (6 um). The typical envelope would leave the plan's centre and ff_hot_high_split its band, and holding the width would take I0 about 5% lower, with the output source and the pulse amplitude, which copy I0. What is needed is a sink that starts on a level of PULSE rather than on a fixed delay, which is a change to the output stage for a later cut.
