@@ -377,7 +377,7 @@ signoff/quoin_pulse.toml lists qp_core and the four drawn leaves with their layo
 
 These stay in signoff/pending, each with its figure. Each attempt at them is recorded here.
 
-- slow_symmetry: the slow-corner symmetry under mismatch (item 6 above). With R1 and CSC of item 7, signoff sim tx_sym at slow with the same ten seeds gives 0.9483 to 0.9790 over nine samples, one under 0.95, and the tenth stops at the gap floor (5.1%). No change aimed at it has been tried yet. The second cut of qp_ps and qp_lobuf is aimed at it (section "qp_ps and qp_lobuf, second cut"). `make mc` on the circuits of 9456931 (doc/mismatch.md) gives 0.9924 least over seven of ten samples at slow and 0.9985 least over all ten at fast, and the other three slow samples stop at the gap floor (5.0, 5.5 and 5.9%), so the item stays open with gap_floor.
+- slow_symmetry: the slow-corner symmetry under mismatch (item 6 above). With R1 and CSC of item 7, signoff sim tx_sym at slow with the same ten seeds gives 0.9483 to 0.9790 over nine samples, one under 0.95, and the tenth stops at the gap floor (5.1%). No change aimed at it has been tried yet. The second cut of qp_ps and qp_lobuf is aimed at it (section "qp_ps and qp_lobuf, second cut"). `make mc` at 391032d (doc/mismatch.md) gives 0.9941 least over seven of ten samples at slow and 0.9986 least over all ten at fast, and the other three slow samples stop at the gap floor (5.0, 5.1 and 5.7%), so the item stays open with gap_floor. The same record with MRN at 1 um (9456931) stopped at the gap floor in three samples too, so the duty did not move that count.
 - gap_floor: the output envelope at the start of the gap was 5.2 and 5.5% of the peak in two of three tx_sym samples at ss_cold_low_split before item 7, and is 5.0, 5.6 and 5.5% in all three after it, above the 5% at which the architecture's width code stops, so that crossing gives no width and no correlation. pg_timing gives an IF tail of 5.89% there and 4.3 to 4.6% at the other ss crossings, so the tail of qp_pg's output stage at slow is where to look first. doc/crossings.md has the figures.
   - Cause, from pg_timing at ss_cold_low_split run by hand with PULSE, NBB, K1, GN and GK written out: when NBB stops the source, PULSE falls on its load alone for about 0.37 ns, until K1 has ramped down and GN turns the current-limited sink on, with the clamp GK 0.13 ns after it. At ss that passive fall is slowest, so PULSE reaches its 10% point just as the sink turns on and is still at about 2% when the gap starts 0.1 ns later.
   - Attempt 1 (not kept): MNCK, K1's starver, from 4 to 6 um and to 8 um, on scratch copies of the pg_timing deck. The IF tail at ss_cold_low_split fell from 5.89 to 2.65% (6 um) and 1.53% (8 um), but the sink also ends the pulse earlier at every corner: the IF width fell from 1.510 to 1.469 ns there, from 1.372 to 1.309 ns at typ and from 1.239 to 1.188 ns at ff_hot_high_split (6 um). The typical envelope would leave the plan's centre and ff_hot_high_split its band, and holding the width would take I0 about 5% lower, with the output source and the pulse amplitude, which copy I0. What is needed is a sink that starts on a level of PULSE rather than on a fixed delay, which is a change to the output stage for a later cut.
