@@ -460,9 +460,10 @@ Review of the drawn core and the plan for the product's pulse
 The drawn core was read as built, from its netlists, layout and a clean clone's
 CI run at typical, slow and fast, and the plan was revised for the pulse that
 the IP will ship. A reviewer who had no part in the revision hunted faults
-between the parts. X1, Y1 and Y4 are closed by the second cut of qp_ps and
-qp_lobuf. The others are open and are taken up with the reshaped output stage
-of qp_pg; each is listed in ``signoff/pending``.
+between the parts. X1 and Y1 are closed by the second cut of qp_ps and
+qp_lobuf. Y4's fix is in place, but CI still takes 38.6 minutes, so it stays
+listed in ``signoff/pending``. The others are open and are taken up with the
+reshaped output stage of qp_pg; each is listed there too.
 
 .. list-table::
    :header-rows: 1
@@ -487,7 +488,8 @@ of qp_pg; each is listed in ``signoff/pending``.
        pulse after a flip for each direction and for the first flip after
        reset, with rows at every corner (at least 0.99, within 0.2 dB), and
        ``make mc`` records ten mismatch samples at typ, slow and fast
-       (doc/mismatch.md).
+       (doc/mismatch.md). In ``make test`` at 9bec97a tx_prbs gives 0.9960
+       least at slow with every step within 0.11 dB.
    * - Y1
      - The post-flip error came from the selector's switchover, not from
        the pin charge: over the pulse after every 0-to-1 flip LOA and LOB
@@ -511,8 +513,10 @@ of qp_pg; each is listed in ``signoff/pending``.
        only swaps LOP and LON. ``make corners`` runs ``tx_prbs`` at slow and
        fast with the LO a quarter, a half and three quarters of a cycle
        later, outside CI (doc/lo_phase.md).
-     - CI's wall time and each bench's CPU time in the closing record of
-       the landing run.
+     - CI's wall time and each bench's CPU time: ``make test`` at 9bec97a
+       took 38.6 minutes and 217 CPU minutes, over the 30 that CI aims at,
+       with tx_flip's four runs at 634 s of analysis time (design notes,
+       "qp_ps and qp_lobuf, second cut").
    * - X2
      - The envelope is a rounded trapezoid, so the long-PRBS spectrum has
        sidelobes 1.2 to 1.5 GHz either side of the carrier, the band from

@@ -297,7 +297,8 @@ def flip_steps(train, frames):
 
 
 def gap_floor(train, frames):
-    """The largest envelope at the start of a gap, as a share of its pulse's peak."""
+    """The largest envelope in any gap as a share of its pulse's peak, which the pulse's tail
+    puts at the start of the gap."""
     floors = train.floor[np.asarray(frames)]
     if np.any(np.isnan(floors)):
         raise MeasurementError("a gap between pulses could not be found")

@@ -24,13 +24,15 @@ The layout plot is drawn from build/layout/qp_core.gds by layout/plot_layout.py 
 
 ## Results
 
-doc/datasheet.md has the specification's rows at each corner, from one run of `make test` (`.ci/run` in a clean clone) at commit 3f409a6 on 2026-12-22, with the curves and the crossings. In that run every binding row is met at typ, slow and fast, on the extracted core where the specification asks for it and on the model for the spectrum, and both configurations end in SIGNOFF PASS: quoin_pulse with 38 of 38 specification items and its three planted faults caught, qp_core with DRC, LVS, extraction, core_pulse and its layout fault. The low-band stretch row misses at fast (29.6 dB against 30 dB).
+doc/datasheet.md has the specification's rows at each corner, from one run of `make test` (`.ci/run` in a clean clone with an empty HOME) at commit 9bec97a on 2026-12-23, with the curves and the crossings. In that run every binding row is met at typ, slow and fast, on the extracted core where the specification asks for it and on the model for the spectrum, and both configurations end in SIGNOFF PASS: quoin_pulse with 52 of 52 specification items and its three planted faults caught, qp_core with DRC, LVS, extraction, core_pulse and its layout fault. The low-band stretch row misses at fast (29.6 dB against 30 dB).
 
-The same run judges the project's own rows, all met: qp_pg delta 0.924 / 0.900 / 0.919 ns at typ / slow / fast, 0.878 ns at fast with 1.08 V and 0.929 ns at slow with 1.32 V, and 0.879 to 0.960 ns over 30 fixed-seed mismatch samples at typ (0.75 to 1.1), qp_pg's and the driver's references after a 10 us supply ramp equal to a normal start, driver tail current 9.47 mA least (at least 6.4), reference loop 78.7 degrees least (at least 60), steering 78.4% most (at most 90), 31.4 mV least saturation margin, the last pulses of each start-up run 398 mV least with the right polarity, driver common-mode damping 5.98 mS least and decay 0.37 ns most, mixer switch overdrive 406 mV least, flip margin 0.446 ns least (at slow), no wrong pulse among the eight known DATA bits, and the output common mode in the gaps 20.8 mV most (at most 25).
+The same run judges the project's own rows, all met: qp_pg delta 0.924 / 0.900 / 0.919 ns at typ / slow / fast, 0.878 ns at fast with 1.08 V and 0.930 ns at slow with 1.32 V, and 0.879 to 0.960 ns over 30 fixed-seed mismatch samples at typ (0.75 to 1.1), qp_pg's and the driver's references after a 10 us supply ramp equal to a normal start, driver tail current 9.47 mA least (at least 6.4), reference loop 78.7 degrees least (at least 60), steering 78.4% most (at most 90), 31.4 mV least saturation margin, the last pulses of each start-up run 375 mV least with the right polarity, driver common-mode damping 5.98 mS least and decay 0.37 ns most, mixer switch overdrive 410 mV least, flip margin 0.417 ns least (at slow), no wrong pulse among the eight known DATA bits, and the output common mode in the gaps 20.3 mV most (at most 25).
 
-Figures beside them on the schematics. Before the core was drawn, the third cut of qp_pg with the leaves' schematics and estimated wire loads gave (signoff sim by hand; design notes, "qp_pg, third cut"): output_vpp 455 / 397 / 469 mV, envelope 1.363 to 1.367 / 1.493 to 1.540 / 1.270 to 1.281 ns, residual LO 50.6 / 42.1 / 51.7 dB, power 13.55 mW at typ and correlation 0.9975 least at typ. Those runs had R1 = 60 kohm and CSC = 42 fF; on the extracted core that qp_pg gave 1.345 to 1.350 ns at typ, and R1 and CSC were changed to centre it (design notes, "Integration of the drawn core", item 7).
+Both symbols are the same pulse after a phase flip too. Over tx_prbs's whole PRBS period the least correlation of a '1' frame with a '0' frame is 0.9996 / 0.9960 / 0.9991 at typ / slow / fast without mismatch (at least 0.99), and the pulse right after a flip is within 0.11 dB of the same symbol's steady pulses for either direction and for the first flip after reset (within 0.2 dB). tx_flip, a short deck with the first flip after reset and a flip after PRBS-7's longest run, gives 0.9965 least at slow and 0.9994 at slow with the LO 62.5 ps later, with every step within 0.06 dB. Before the second cut of qp_ps and qp_lobuf the same deck gave 0.9589 and +0.44 dB at slow (design notes, "qp_ps and qp_lobuf, second cut"). One frame of each symbol right after a flip at slow, beside a steady one, is in the datasheet.
 
-CPU time in the same run, ngspice's total analysis time on one thread: tx_prbs took 922 s at typ, 693 s at slow, 981 s at fast and 456 s at typ with a 500 MHz clock, with the 8 cores shared by up to sixteen simulations. The whole `make test` took 34 minutes of wall time.
+The sweeps outside CI, at commit 391032d (the same circuits): `make mc` gives 0.9989, 0.9941 and 0.9986 least at typ, slow and fast over ten mismatch samples, where three slow samples give no figure because the envelope at the start of a gap is over 5% (doc/mismatch.md), and `make corners` meets every row of tx_prbs at slow and fast with the LO a quarter, a half and three quarters of a cycle later (doc/lo_phase.md).
+
+CPU time in the same run, ngspice's total analysis time on one thread: tx_prbs took 947 s at typ, 681 s at slow, 980 s at fast and 585 s at typ with a 500 MHz clock, and tx_flip 175, 138 and 177 s and 144 s at slow with the LO 62.5 ps later, with the 8 cores shared by all runs. The whole `make test` took 38.6 minutes of wall time and 217 CPU minutes, over the 30 minutes that CI aims at.
 
 ![One frame of a '1' and a '0' at the output, with their envelopes, and PULSE](doc/plots/pulses_typ.png)
 
@@ -43,7 +45,7 @@ The project needs the sign-off command `signoff`, installed on this machine, wit
     make typ     # the whole transmitter at 1.2 V and 27 C, one PRBS-7 period
     make test    # the test command: the measurement tests, then signoff run on each configuration
 
-`make all` netlists the schematics, compiles the logic, draws the core's GDS with Magic (layout/core.tcl and one script per cell) and writes the finger-merged extraction that the benches simulate (`make merged`). `make corners` runs tx_prbs at typical, slow and fast, then at slow and fast with the LO a quarter, a half and three quarters of a cycle later, and writes every figure to doc/lo_phase.md. `make mc` runs tx_sym on ten fixed-seed mismatch samples at typical, slow and fast and writes doc/mismatch.md. Both run outside CI, and their records list failures too. `make layout` draws, checks and extracts the core (signoff/qp_core.toml: DRC, LVS, extraction, core_pulse and the planted layout fault), reruns tx_prbs, tx_s11 and tx_sym at typ on the extraction, and redraws doc/plots/core_layout.png. `make crossings` runs each block's shortest bench once at the thirteen crossings of the specification's ranges that CI does not run (benches/crossings.toml), then tx_sym with three mismatch samples at the three worst, and writes doc/crossings.md; it runs outside CI. `make flow` runs qp_logic through the stock OpenROAD flow in build/flow (flow/run.sh), times each corner alone and rewrites the bridge delays that the transmitter benches take from it (spice/qp_logic_delays.spice); the flow bench in signoff runs the same script and fails when the committed delays differ from its run. `make model` runs the model bench at one corner (`make model CORNER=slow`; typ by default): the model's block benches (model/blocks), the model built from them, and the tx_sym pattern on the model and on the extracted core. `make psd` runs 127 x 64 PRBS-7 pulses on the model at one corner and prints the spectrum's -10 dB band and its low-band level. The model runs in Icarus Verilog, which takes about two minutes for the long PRBS at the model's 5 ps step, so Verilator was not needed. `make plots` redraws the datasheet's curves from the last `make test`. CI (`.ci/run`) installs what it needs, builds the netlists, the logic and the layout from source and runs `make test`.
+`make all` netlists the schematics, compiles the logic, draws the core's GDS with Magic (layout/core.tcl and one script per cell) and writes the finger-merged extraction that the benches simulate (`make merged`). `make corners` runs tx_prbs at typical, slow and fast, then at slow and fast with the LO a quarter, a half and three quarters of a cycle later, each also at 500 MHz for the stretch rows, and writes every figure to doc/lo_phase.md. `make mc` runs tx_sym on ten fixed-seed mismatch samples at typical, slow and fast and writes doc/mismatch.md. Both run outside CI, and their records list failures too. `make layout` draws, checks and extracts the core (signoff/qp_core.toml: DRC, LVS, extraction, core_pulse and the planted layout fault), reruns tx_prbs, tx_s11 and tx_sym at typ on the extraction, and redraws doc/plots/core_layout.png. `make crossings` runs each block's shortest bench once at the thirteen crossings of the specification's ranges that CI does not run (benches/crossings.toml), then tx_sym with three mismatch samples at the three worst, and writes doc/crossings.md; it runs outside CI. `make flow` runs qp_logic through the stock OpenROAD flow in build/flow (flow/run.sh), times each corner alone and rewrites the bridge delays that the transmitter benches take from it (spice/qp_logic_delays.spice); the flow bench in signoff runs the same script and fails when the committed delays differ from its run. `make model` runs the model bench at one corner (`make model CORNER=slow`; typ by default): the model's block benches (model/blocks), the model built from them, and the tx_sym pattern on the model and on the extracted core. `make psd` runs 127 x 64 PRBS-7 pulses on the model at one corner and prints the spectrum's -10 dB band and its low-band level. The model runs in Icarus Verilog, which takes about two minutes for the long PRBS at the model's 5 ps step, so Verilator was not needed. `make plots` redraws the datasheet's curves from the last `make test`. CI (`.ci/run`) installs what it needs, builds the netlists, the logic and the layout from source and runs `make test`.
 
 ## Repository
 
@@ -63,6 +65,6 @@ The project needs the sign-off command `signoff`, installed on this machine, wit
 
 ## Status
 
-SIGNOFF PASS for quoin_pulse and for qp_core. What is still open is listed in signoff/pending, which CI prints. Both items are cases that CI does not run: the symmetry of the two symbols at slow under mismatch (slow_symmetry, 0.9483 least over nine of ten samples by hand) and the envelope at the start of the gap at ss, -20 C, 1.08 V with the passives split (gap_floor, 5.0 to 5.6% of the peak, above the 5% that the width code needs).
+SIGNOFF PASS for quoin_pulse and for qp_core. What is still open is listed in signoff/pending, which CI prints. Two items are cases that CI does not run: the symmetry of the two symbols at slow under mismatch (slow_symmetry, 0.9941 least over seven of ten samples in `make mc`, and three samples stopped at the gap floor) and the envelope at the start of the gap, which is over the 5% that the width code needs at ss, -20 C, 1.08 V with the passives split and in three slow mismatch samples (gap_floor). A third lists the review cases on the pulse's shape that are not built yet (review_open), and the last records that CI took 38.6 minutes against the 30 that it aims at (ci_time).
 
 The design review is in doc/design_review.rst, and each design failure met, with its cause and fix, in doc/design_notes.md.

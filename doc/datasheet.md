@@ -5,12 +5,12 @@ quoin-pulse is a transmitter IP for IHP SG13G2 (sg13_lv devices, 1.2 V). It send
 ## Features
 
 - BPSK pulses at 400 MHz repetition (500 MHz shown at typical), one pulse for each clock period
-- 10%-10% envelope width 1.3 to 1.5 ns from one fixed control voltage at every corner
-- At least 390 mV differential peak-to-peak into 100 ohm at every corner, extracted layout
-- Symbol symmetry: correlation of a '1' with the negated '0' of 0.9989 or better at typical under mismatch
+- 10%-10% envelope width 1.29 to 1.49 ns from one fixed control voltage at every corner
+- At least 369 mV differential peak-to-peak into 100 ohm at every corner, extracted layout
+- Symbol symmetry: correlation of a '1' with the negated '0' of 0.9989 or better at typical under mismatch, and 0.996 or better over a whole PRBS period at every corner; the pulse right after a phase flip is within 0.11 dB of the steady pulses
 - PRBS-7 self-test source (x^7 + x^6 + 1) and data retiming on chip
-- 14.6 mW at typical, about 37 pJ a pulse
-- Core 456 x 240.5 um (phase selector, LO buffers, mixer and driver); the pulse generator, logic and tank inductors sit outside it
+- 14.4 mW at typical, about 36 pJ a pulse
+- Core 456 x 234.85 um (phase selector, LO buffers, mixer and driver); the pulse generator, logic and tank inductors sit outside it
 
 ## Block diagram
 
@@ -58,7 +58,7 @@ The corners below are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs resist
 
 ## Results
 
-Every figure in this section comes from one run of `make test` (the project's CI command, `.ci/run` in a clean clone) at commit 3f409a6 on 2026-12-22, unless a line names another run. Its verdicts were SIGNOFF PASS for quoin_pulse, with 38 of 38 specification items passed, and SIGNOFF PASS for qp_core. The run took 34 minutes on 8 cores.
+Every figure in this section comes from one run of `make test` (the project's CI command, `.ci/run` in a clean clone with an empty HOME) at commit 9bec97a on 2026-12-23, unless a line names another run. Its verdicts were SIGNOFF PASS for quoin_pulse, with 52 of 52 specification items passed and its three planted faults caught, and SIGNOFF PASS for qp_core. The run took 38.6 minutes of wall time and 217 CPU minutes on 8 cores.
 
 The View column says what was simulated:
 
@@ -70,35 +70,68 @@ The View column says what was simulated:
 
 | Row | Limit | typ | slow | fast | View |
 |---|---|---|---|---|---|
-| Output, least differential peak-to-peak into 100 ohm | at least 300 mV | 421 mV | 393 mV | 414 mV | extracted |
-| Envelope 10%-10% width, every pulse | 1.1 to 1.8 ns | 1.377 to 1.385 ns | 1.438 to 1.499 ns | 1.289 to 1.306 ns | extracted |
-| Correlation of a '1' with the negated '0', ten mismatch samples | at least 0.95 | 0.99897 least | | | extracted |
-| Residual LO, pulse peak over RMS in the gap | at least 20 dB | 46.5 dB | 40.1 dB | 48.3 dB | extracted |
+| Output, least differential peak-to-peak into 100 ohm | at least 300 mV | 414 mV | 370 mV | 409 mV | extracted |
+| Envelope 10%-10% width, every pulse | 1.1 to 1.8 ns | 1.377 to 1.386 ns | 1.461 to 1.487 ns | 1.286 to 1.305 ns | extracted |
+| Correlation of a '1' with the negated '0', ten mismatch samples | at least 0.95 | 0.99889 least | | | extracted |
+| Residual LO, pulse peak over RMS in the gap | at least 20 dB | 46.4 dB | 40.6 dB | 48.3 dB | extracted |
 | Differential S11, worst from 3.5 to 4.5 GHz | at most -10 dB | -14.95 dB | -13.99 dB | -13.42 dB | extracted |
-| Power at 400 MHz, PRBS-7 | at most 20 mW | 14.6 mW | | | extracted |
-| -10 dB bandwidth of the long PRBS spectrum, LO at 4 GHz | at least 1 GHz | 1.313 GHz | 1.218 GHz | 1.389 GHz | model |
-| Lower -10 dB edge | at least 3.1 GHz | 3.333 GHz | 3.371 GHz | 3.297 GHz | model |
-| Upper -10 dB edge | at most 5 GHz | 4.646 GHz | 4.589 GHz | 4.686 GHz | model |
+| Power at 400 MHz, PRBS-7 | at most 20 mW | 14.4 mW | | | extracted |
+| -10 dB bandwidth of the long PRBS spectrum, LO at 4 GHz | at least 1 GHz | 1.319 GHz | 1.239 GHz | 1.392 GHz | model |
+| Lower -10 dB edge | at least 3.1 GHz | 3.331 GHz | 3.366 GHz | 3.297 GHz | model |
+| Upper -10 dB edge | at most 5 GHz | 4.650 GHz | 4.605 GHz | 4.688 GHz | model |
 | Wrong or missing pulses in one PRBS-7 period | 0 | 0 | 0 | 0 | extracted |
-| Model peak-to-peak against the transistors | at most 1 dB | 0.38 dB | 0.80 dB | 0.20 dB | model, extracted |
-| LO buffer loop phase margin | at least 60 deg | 110.3 deg | 102.7 deg | 94.1 deg | extracted |
-| Start-up settling, LO at once and LO at 150 ns | at most 200 ns | 72, 155 ns | 70, 157 ns | 85, 150 ns | extracted |
+| Model peak-to-peak against the transistors | at most 1 dB | 0.35 dB | 0.66 dB | 0.18 dB | model, extracted |
+| LO buffer bias loop phase margin | at least 60 deg | 112.3 deg | 99.7 deg | 121.9 deg | extracted |
+| Start-up settling, LO at once and LO at 150 ns | at most 200 ns | 72, 155 ns | 77, 157 ns | 85, 150 ns | extracted |
 | Logic bench failures around the model | 0 | 0 (338 pulses) | | | model |
 | Outputs unknown after reset | 0 | 0 | | | Icarus |
 | Setup slack after routing, slow and fast Liberty, 5% derate | at least 0 | 0.248 ns | | | flow |
 | Hold slack after routing, same | at least 0 | 0.068 ns | | | flow |
 | Routing and DRC violations of the routed logic | 0 | 0 | | | flow |
 
-The power limit is set at typ. The logic bench, reset test and flow have no process corner; the logic bench's model is built at typ, and the flow times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session.
+The power limit is set at typ. The logic bench, reset test and flow have no process corner; the logic bench's model is built at typ, and the flow times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session. The LO buffers' bias loop is the self-biased replica in qp_ps, whose output VM biases the LO pins and through them the DC-coupled buffers.
 
 ### Stretch rows
 
 | Row | Limit | typ | slow | fast | View |
 |---|---|---|---|---|---|
-| Spectrum from 0.96 to 1.61 GHz below the peak | at least 30 dB | 32.1 dB | 31.4 dB | 29.6 dB (missed) | model |
-| At 500 MHz: wrong pulses, least peak-to-peak | 0, at least 300 mV | 0, 457 mV | | | extracted |
+| Spectrum from 0.96 to 1.61 GHz below the peak | at least 30 dB | 32.0 dB | 31.5 dB | 29.6 dB (missed) | model |
+| At 500 MHz: wrong pulses, least peak-to-peak | 0, at least 300 mV | 0, 451 mV | | | extracted |
 
 The low band misses its stretch limit at fast by 0.4 dB. At fast the envelope is narrowest (1.29 ns), so the spectrum is widest.
+
+### Symbols after a phase flip
+
+Both symbols must be the same pulse, also right after the data changes. tx_prbs judges this over its whole PRBS period, and tx_flip, a short deck, sends the first flip after reset, a flip after seven '1' bits (PRBS-7's longest run), a flip after six '0' bits and single bits. A step is the peak-to-peak of the pulse right after a flip against the median of the same symbol's steady pulses (those after at least three of their own kind), and the worst of each kind is shown with its sign. Neither bench has mismatch.
+
+| | Limit | typ | slow | fast | slow, LO 62.5 ps later |
+|---|---|---|---|---|---|
+| tx_prbs, least correlation over the period | at least 0.99 | 0.9996 | 0.9960 | 0.9991 | |
+| tx_prbs, step after 0-to-1 flips | within 0.2 dB | -0.02 dB | -0.08 dB | -0.02 dB | |
+| tx_prbs, step after 1-to-0 flips | within 0.2 dB | -0.03 dB | -0.11 dB | +0.02 dB | |
+| tx_prbs, step after the first flip after reset | within 0.2 dB | -0.01 dB | -0.07 dB | +0.01 dB | |
+| tx_flip, least correlation | at least 0.99 | 0.9996 | 0.9965 | 0.9993 | 0.9994 |
+| tx_flip, step after 0-to-1 flips | within 0.2 dB | +0.02 dB | +0.01 dB | 0.00 dB | +0.02 dB |
+| tx_flip, step after 1-to-0 flips | within 0.2 dB | -0.02 dB | -0.05 dB | -0.01 dB | -0.01 dB |
+| tx_flip, step after the first flip after reset | within 0.2 dB | +0.01 dB | -0.04 dB | +0.01 dB | -0.05 dB |
+| tx_flip, flip margins, least (after, before the pulse) | at least 0.3 ns | 0.586, 0.504 ns | 0.569, 0.425 ns | 0.640, 0.512 ns | 0.505, 0.471 ns |
+| Envelope at the start of a gap, largest, tx_prbs / tx_flip | | 2.5 / 2.5% | 4.1 / 4.4% | 2.9 / 2.9% | 4.7% (tx_flip) |
+
+![One frame of each symbol right after a flip beside a steady one, tx_flip at slow](plots/flip_frames.png)
+
+Before the second cut of qp_ps and qp_lobuf the same deck at slow gave 0.9589 with steps of +0.44, +0.13 and +0.36 dB (a copy of tx_flip on the extracted core of f730e5b, run by hand; doc/design_notes.md).
+
+### Mismatch and LO phase
+
+Two sweeps run outside CI and are recorded whole. `make mc` runs tx_sym with ten fixed-seed mismatch samples at each corner (doc/mismatch.md), and `make corners` runs tx_prbs at each corner and at slow and fast with the LO a quarter, a half and three quarters of a cycle later (doc/lo_phase.md). Both were run at commit 391032d, whose circuits are those of this datasheet.
+
+| | typ | slow | fast |
+|---|---|---|---|
+| Least correlation, ten mismatch samples | 0.9989 | 0.9941 over seven; three gave no figure | 0.9986 |
+| Least correlation over the four LO phases, tx_prbs | | 0.9959 | 0.9989 |
+| Output common mode in the gaps, most, over the four LO phases (row at most 25 mV) | | 6.8 mV | 20.3 mV |
+
+Three slow samples stopped in the width measurement, whose envelope at the start of a gap was 5.0, 5.1 and 5.7% of the peak, above the 5% under which it measures (open item gap_floor). Every row of tx_prbs is met at every LO phase.
 
 ### Timing of the phase flip
 
@@ -106,8 +139,8 @@ The phase selector must flip in the gap, at least 0.3 ns after one pulse and bef
 
 | | typ | slow | fast |
 |---|---|---|---|
-| After the previous pulse (least) | 0.575 ns | 0.506 ns | 0.610 ns |
-| Before the next pulse (least) | 0.503 ns | 0.446 ns | 0.513 ns |
+| After the previous pulse (least) | 0.577 ns | 0.567 ns | 0.637 ns |
+| Before the next pulse (least) | 0.504 ns | 0.417 ns | 0.515 ns |
 
 ### The model
 
@@ -115,14 +148,12 @@ The model's figures at each corner, from the model bench of the same run:
 
 | | typ | slow | fast |
 |---|---|---|---|
-| Least peak-to-peak on the tx_sym pattern, model | 403.0 mV | 358.4 mV | 403.9 mV |
-| The same on the extracted core | 421.1 mV | 392.9 mV | 413.5 mV |
-| Model against the transistors | -0.38 dB | -0.80 dB | -0.20 dB |
-| Correlation on the model | 0.99977 | 0.99949 | 0.99993 |
-| LO edges, largest error against the block bench | 0.29 ps | 0.28 ps | 0.30 ps |
-| Output on the IF staircase, largest error against the block bench | 0.11 dB | 0.16 dB | 0.09 dB |
-
-The psd bench's CPU time at each corner was 68 to 109 s for the block benches (five ngspice runs, one thread each, side by side) and 191 to 196 s for the model's build, its 127 x 64 pulse PRBS run in Icarus and the spectrum.
+| Least peak-to-peak on the tx_sym pattern, model | 398.1 mV | 343.2 mV | 401.2 mV |
+| The same on the extracted core | 414.5 mV | 370.5 mV | 409.5 mV |
+| Model against the transistors | -0.35 dB | -0.66 dB | -0.18 dB |
+| Correlation on the model | 0.99997 | 0.99993 | 0.99998 |
+| LO edges, largest error against the block bench | 0.47 ps | 0.37 ps | 0.36 ps |
+| Output on the IF staircase, largest error against the block bench | 0.11 dB | 0.18 dB | 0.08 dB |
 
 ### Curves
 
@@ -134,11 +165,11 @@ The spectrum is drawn relative to its peak, which is placed on the mask's -41.3 
 
 ![Differential S11 at the quiescent point](plots/s11.png)
 
-The plots are made by `make plots` (python/quoin_pulse/datasheet_plots.py) from the run folders of the same `make test`: tx_prbs at the three corners, the typical psd record and tx_s11 at the three corners.
+The plots are made by `make plots` (python/quoin_pulse/datasheet_plots.py) from the run folders of the same `make test`: tx_prbs at the three corners, the typical psd record, tx_s11 at the three corners and tx_flip at slow.
 
 ### Crossings of the ranges
 
-`make crossings` runs each block's shortest bench at the thirteen crossings of the specification's ranges that CI does not run, then tx_sym with three mismatch samples at the three worst. The last run was at commit 57a3714, with the circuits of d7f8249 (doc/crossings.md); it came before the leaf schematics were redrawn with wires (same netlists) and before the routed logic delays.
+`make crossings` runs each block's shortest bench at the thirteen crossings of the specification's ranges that CI does not run, then tx_sym with three mismatch samples at the three worst. The last run was at commit 57a3714, with the circuits of d7f8249 (doc/crossings.md); it came before the routed logic delays and before the second cut of qp_ps and qp_lobuf, so it is not a record of the circuits above (open review case X4).
 
 | Crossing | Envelope | Flip margins, least | Status |
 |---|---|---|---|
@@ -151,7 +182,8 @@ Every block row is met at all thirteen crossings.
 ## What was not run or not met
 
 - The ss, -20 C, 1.08 V crossing with split passives gives no width, flip margin or correlation, since the pulse's tail at the start of the gap stays above 5% of the peak (open item gap_floor). The sink of qp_pg's output stage starts on a fixed delay after the source stops, and at that crossing the passive fall is slowest.
-- At slow with ten mismatch samples, by hand and not in CI, one sample's correlation is 0.9483, under 0.95 (open item slow_symmetry). The specification judges correlation at typ, where the least of ten samples is 0.99897.
+- At slow with ten mismatch samples (make mc, not in CI) seven samples hold 0.9941 or better and three stop at the same gap floor (open item slow_symmetry). The specification judges correlation at typ, where the least of ten samples is 0.99889.
 - The low-band stretch row misses at fast (29.6 dB against 30 dB).
 - Noise was not simulated. ngspice's devices are silent in transient.
-- The crossings were last run before the routed logic delays went into the benches, so their flip margins are those of the fixed 150 ps bridge.
+- The crossings were last run before the routed logic delays and before the second cut of qp_ps and qp_lobuf.
+- CI took 38.6 minutes, over the 30 minutes that it aims at.

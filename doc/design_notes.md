@@ -211,6 +211,28 @@ The DC-coupled buffers took away the step, but not all of the split: with nothin
 
 4. With the replica a whole finger of the first stage, LOA and LOB run at 53 to 54% duty at slow on the extraction and 50 to 51% at typ and fast, so the two halves of the ring overlap a little and the least pulse at slow is 372 mV, against 394 mV in the first cut. A narrower MRN puts VM over the stage's trip point and the duty under 50%. At 1 um (duty 47 to 49%, ps_skew on the schematics) tx_flip on the extraction gave 396, 433 and 430 mV at slow, typ and fast with the same correlation. It was not kept: while both halves are off, each flip leaves a longer stretch with LOA and LOB low, and the output common mode in a gap that holds a flip rose from 13 to 16 mV to 22 to 27 mV at fast and to 29 mV at typ with the LO 62.5 ps later (tx_flip), and tx_prbs at fast with the LO a quarter or three quarters of a cycle later reached 30.4 and 31.0 mV against the output_cm_gap row's 25 mV (make corners on that design). At 1.6 um one gap still reached 25.5 mV at typ with the LO 62.5 ps later. MRN stays at 2 um.
 
+### Result on the extracted core
+
+From `make test` at 9bec97a (the clean-clone CI run), against the same benches before this cut where there is a figure:
+
+| Figure | typ | slow | fast | Before, slow |
+|---|---|---|---|---|
+| tx_prbs correlation over the PRBS period | 0.9996 | 0.9960 | 0.9991 | 0.951 |
+| tx_prbs worst step, 0-to-1 / 1-to-0 / first flip (dB) | -0.02 / -0.03 / -0.01 | -0.08 / -0.11 / -0.07 | -0.02 / +0.02 / +0.01 | |
+| tx_flip correlation | 0.9996 | 0.9965 | 0.9993 | 0.9589 |
+| tx_flip worst step, 0-to-1 / 1-to-0 / first flip (dB) | +0.02 / -0.02 / +0.01 | +0.01 / -0.05 / -0.04 | 0.00 / -0.01 / +0.01 | +0.44 / +0.13 / +0.36 |
+| tx_flip at slow with the LO 62.5 ps later, correlation and worst steps | | 0.9994; +0.02 / -0.01 / -0.05 dB | | |
+| Least flip margin, tx_prbs (after, before the pulse) | 0.577, 0.504 ns | 0.567, 0.417 ns | 0.637, 0.515 ns | 0.506, 0.446 ns |
+| Least pulse, tx_prbs | 414 mV | 370 mV | 409 mV | 393 mV |
+| Power, tx_prbs | 14.4 mW | | | 14.6 mW at typ |
+| lobuf_loop phase margin | 112.3 deg | 99.7 deg | 121.9 deg | 102.7 deg |
+| startup settle, LO at once and at 150 ns | 72, 155 ns | 77, 157 ns | 85, 150 ns | 70, 157 ns |
+| model against the transistors | 0.35 dB | 0.66 dB | 0.18 dB | 0.80 dB |
+
+The flip lands about 30 ps later at slow, since S now passes one more inverter, so the margin before the pulse fell from 0.446 to 0.417 ns. The LO path draws less (ps_skew idd_ma 1.41 mA at typ, by hand, against 1.57 mA), and the transmitter's power at typ fell by 0.2 mW.
+
+tx_flip's four runs took 634 s of ngspice analysis time in that run. The core has 9 more MOS fingers than before, and the same deck took 10 to 30% longer on the second cut than on the first in two comparisons by hand (205 to 212 s against 179 to 193 s at fast with the LO later, 135 against 102 s at slow, the latter with other runs on the machine); the cause of the difference was not looked into. `make test` took 38.6 minutes and 217 CPU minutes. The 500 MHz run of tx_prbs started only after 1033 s, when the scheduler reached it, and ended the simulations at 1620 s.
+
 ## Layout
 
 The four leaves and qp_core are drawn by layout/core.tcl in Magic, from the kit's device generators and a few painting helpers, with one file for each cell (layout/CELL.tcl). `make gds` runs Magic once for each cell and writes build/layout/CELL.gds, then layout/extblock.py adds the EXTBlock layer that Magic leaves out of rppd. qp_core.gds holds the four leaves as subcells. signoff/qp_core.toml checks the five cells against their netlisted schematics and spice/qp_core.spice, and runs core_pulse on the extracted core. `make layout` builds the GDS, makes that whole run and draws doc/plots/core_layout.png with layout/plot_layout.py.
