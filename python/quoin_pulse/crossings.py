@@ -168,6 +168,14 @@ def report(out, config, blocks, benches, transmitter, commit):
     Path(out).write_text("\n".join(lines) + "\n")
 
 
+def commit_text():
+    """The checked-out commit, as a record names the code that made it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout:
+        commit += " with uncommitted changes"
+    return commit or "unknown"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="quoin_pulse.crossings")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -186,10 +194,7 @@ def main(argv=None):
             names = [corner["name"] for corner in config["corner"]]
             print(",".join(worst(runs(Path(args.blocks), "pg_timing", names))))
         else:
-            commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-            if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout:
-                commit += " with uncommitted changes"
-            report(args.out, args.config, args.blocks, args.benches, args.transmitter, commit or "unknown")
+            report(args.out, args.config, args.blocks, args.benches, args.transmitter, commit_text())
     except MeasurementError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -2,12 +2,11 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from datetime import date
 from pathlib import Path
 
-from .crossings import first_error, row_lines, run_figures
+from .crossings import commit_text, first_error, row_lines, run_figures
 from .waves import MeasurementError
 
 SAMPLE = re.compile(r"^(.*)_sample_(\d+)$")
@@ -116,12 +115,9 @@ def main(argv=None):
     parser.add_argument("--key", required=True, help="the figure whose worst value is summed up by corner")
     parser.add_argument("--worst", choices=["min", "max"], default="min")
     args = parser.parse_args(argv)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout:
-        commit += " with uncommitted changes"
     try:
         report(args.out, args.title, args.about, args.runs, args.bench, args.figures, args.key, args.worst,
-               commit or "unknown")
+               commit_text())
     except MeasurementError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
