@@ -207,9 +207,9 @@ Attempts, each by signoff sim of tx_flip at slow on the schematics (no wiring, s
 | and the new driver | 0.9940 | -0.03 / -0.06 / -0.04 | 74 mV |
 | and 1.1 kohm pin bias | 0.9988 | +0.01 / -0.02 / -0.04 | 35 mV |
 
-The DC-coupled buffers took away the step, but not all of the split: with nothing to high-pass the pin offset, buffer A and B ran up to 20 points apart in duty after three flips, and the faster driver, whose edges move the charge in less time, made the kick larger still. Only the shorter pin time constant brought the correlation back. The lower resistance loads the pins, and the differential LO at the pins fell by 3% (1.193 to 1.159 V peak at slow, schematics).
+The DC-coupled buffers took away the step, but not all of the split: with nothing to high-pass the pin offset, buffer A and B ran up to 20 points apart in duty after three flips, and with the faster driver the pins ended up further apart still (74 against 64 mV). Only the shorter pin time constant brought the correlation back. The lower resistance loads the pins, and the differential LO at the pins fell by 3% (1.193 to 1.159 V peak at slow, schematics).
 
-4. With the replica a whole finger of the first stage, LOA and LOB run at 53 to 54% duty at slow on the extraction and 50 to 51% at typ and fast, so the two halves of the ring overlap a little and the least pulse at slow is 372 mV, against 394 mV in the first cut. A narrower MRN puts VM over the stage's trip point and the duty under 50%. At 1 um (duty 47 to 49%, ps_skew on the schematics) tx_flip on the extraction gave 396, 433 and 430 mV at slow, typ and fast with the same correlation. It was not kept: while both halves are off, each flip leaves a longer stretch with LOA and LOB low, and the output common mode in a gap that holds a flip rose from 13 to 16 mV to 22 to 27 mV at fast and to 29 mV at typ with the LO 62.5 ps later (tx_flip), and tx_prbs at fast with the LO a quarter or three quarters of a cycle later reached 30.4 and 31.0 mV against the output_cm_gap row's 25 mV (make corners on that design). At 1.6 um one gap still reached 25.5 mV at typ with the LO 62.5 ps later. MRN stays at 2 um.
+4. With the replica a whole finger of the first stage, LOA and LOB run at 53 to 54% duty at slow on the extraction and 50 to 51% at typ and fast, so the two halves of the ring overlap a little and the least pulse at slow is 370 mV (tx_prbs), against 393 mV in the first cut. A narrower MRN puts VM over the stage's trip point and the duty under 50%. At 1 um (duty 46 to 49%, tx_flip on the schematics) tx_flip on the extraction gave 396, 433 and 430 mV at slow, typ and fast with the same correlation. It was not kept: while both halves are off, each flip leaves a longer stretch with LOA and LOB low, and the output common mode in a gap that holds a flip rose from 13 to 16 mV to 22 to 27 mV at fast and to 29 mV at typ with the LO 62.5 ps later (tx_flip), and tx_prbs at fast with the LO a quarter or three quarters of a cycle later reached 30.4 and 31.0 mV against the output_cm_gap row's 25 mV (make corners on that design). At 1.6 um one gap still reached 25.5 mV at typ with the LO 62.5 ps later. MRN stays at 2 um.
 
 ### Result on the extracted core
 
