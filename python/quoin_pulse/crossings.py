@@ -81,6 +81,14 @@ def worst(pg, count=3):
     return chosen
 
 
+def exit_status(path):
+    """The exit status of signoff sim that the make target wrote after its output."""
+    status = re.findall(r"^signoff sim exit status (\d+)$", Path(path).read_text(errors="replace"), re.M)
+    if not status:
+        raise MeasurementError(f"{path}: no exit status of signoff sim")
+    return status[-1]
+
+
 def row_lines(path):
     """The row verdicts that signoff sim printed, as (row, verdict, what it said of the row)."""
     path = Path(path)
@@ -94,7 +102,8 @@ def row_lines(path):
     return rows
 
 
-def _cell(values):
+def cell_text(values):
+    """One figure, or the range of a figure printed more than once."""
     if len(values) == 1:
         return f"{values[0]:.4g}"
     return f"{min(values):.4g} to {max(values):.4g}"
@@ -113,7 +122,7 @@ def _bench_table(bench, results, folder):
             lines.append(f"| {corner} | " + " | ".join("failed" for _ in names) + " |")
             failures.append(f"- {corner}: {first_error(folder / 'spec' / bench / corner)}")
         else:
-            lines.append(f"| {corner} | " + " | ".join(_cell(figures[name]) if name in figures else "" for name in names) + " |")
+            lines.append(f"| {corner} | " + " | ".join(cell_text(figures[name]) if name in figures else "" for name in names) + " |")
     return lines + ([""] + failures if failures else []) + [""]
 
 
@@ -142,10 +151,7 @@ def report(out, config, blocks, benches, transmitter, commit):
     missed = [row for row in rows if row[1] != "met"]
     lines += ["", "## Rows missed", ""]
     for part, folder in (("block benches", blocks), ("transmitter", transmitter)):
-        status = re.findall(r"^signoff sim exit status (\d+)$", (folder / "signoff.out").read_text(), re.M)
-        if not status:
-            raise MeasurementError(f"{folder / 'signoff.out'}: no exit status of signoff sim")
-        lines.append(f"signoff sim exited with status {status[-1]} for the {part} (1 where a row missed).")
+        lines.append(f"signoff sim exited with status {exit_status(folder / 'signoff.out')} for the {part} (1 where a row missed).")
     lines.append("")
     if missed:
         lines += ["| Row | Verdict | What signoff sim printed |", "|---|---|---|"]

@@ -6,16 +6,10 @@ import sys
 from datetime import date
 from pathlib import Path
 
-from .crossings import commit_text, first_error, row_lines, run_figures
+from .crossings import cell_text, commit_text, exit_status, first_error, row_lines, run_figures
 from .waves import MeasurementError
 
 SAMPLE = re.compile(r"^(.*)_sample_(\d+)$")
-
-
-def _cell(values):
-    if len(values) == 1:
-        return f"{values[0]:.4g}"
-    return f"{min(values):.4g} to {max(values):.4g}"
 
 
 def _group(run):
@@ -61,13 +55,6 @@ def summary(results, figure, worst):
     return table
 
 
-def _exit_status(path):
-    status = re.findall(r"^signoff sim exit status (\d+)$", Path(path).read_text(errors="replace"), re.M)
-    if not status:
-        raise MeasurementError(f"{path}: no exit status of signoff sim")
-    return status[-1]
-
-
 def report(out, title, about, folders, bench, figures, key, worst, commit):
     """Write the record: the worst key figure at each corner, the row verdicts, then every run."""
     results = collect(folders, bench)
@@ -87,7 +74,7 @@ def report(out, title, about, folders, bench, figures, key, worst, commit):
     for folder in folders:
         out_file = Path(folder) / "signoff.out"
         rows += row_lines(out_file)
-        lines.append(f"signoff sim exited with status {_exit_status(out_file)} for {Path(folder).name} (1 where a row missed).")
+        lines.append(f"signoff sim exited with status {exit_status(out_file)} for {Path(folder).name} (1 where a row missed).")
     lines += ["", "| Row | Verdict | What signoff sim printed |", "|---|---|---|"]
     lines += [f"| {row[0]} | {row[1]} | {row[2]} |" for row in rows]
 
@@ -99,7 +86,7 @@ def report(out, title, about, folders, bench, figures, key, worst, commit):
             lines.append(f"| {run} | " + " | ".join("failed" for _ in figures) + " |")
             failures.append(f"- {run}: {values}")
         else:
-            lines.append(f"| {run} | " + " | ".join(_cell(values[name]) if name in values else "" for name in figures) + " |")
+            lines.append(f"| {run} | " + " | ".join(cell_text(values[name]) if name in values else "" for name in figures) + " |")
     lines += ([""] + failures if failures else [])
     Path(out).write_text("\n".join(lines) + "\n")
 
