@@ -306,7 +306,7 @@ changes were reviewed the same way, by a reviewer who had no part in them.
      - VCTRL sinks about 14 uA and a higher VCTRL lengthens delta, which the
        interface did not say.
      - low
-     - The pin table in the README gives the sink current, the source
+     - The pin table in the datasheet gives the sink current, the source
        resistance that it allows and the direction. The third cut takes
        about 3 uA.
      - Documentation.
@@ -567,3 +567,23 @@ reshaped output stage of qp_pg; each is listed there too.
      - Open. Recentre with the slow branch's capacitance or the starver
        ratio, and judge the steering with the real IF.
      - Open: a steering row on ``tx_prbs``.
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - The datasheet gave VCTRL the second cut's sense, the LO as 0 dBm into
+       a 50 ohm pin, no coupling capacitor or clock-start condition, and each
+       pulse inside its clock period.
+     - medium
+     - Pin table and operating conditions corrected.
+     - Documentation.

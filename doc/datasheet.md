@@ -32,15 +32,15 @@ qp_pg turns each clock rise into a single-ended IF pulse whose width is the dela
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| CLK | input | 400 MHz square wave, 0 to VDD. Each rising edge starts a pulse |
+| CLK | input | 400 MHz square wave, 0 to VDD. Each rising edge of a running clock starts a pulse. After the clock starts from rest, the first few edges give pulses under the specification's amplitude, or none at slow, while qp_pg's reference settles |
 | RST_N | input | Active low, asynchronous. Holds DRT low and loads the PRBS with all ones |
 | DATA | input | The bit sent while MODE is low, sampled on the rising clock edge; change it on the falling edge |
 | MODE | input | Low sends DATA, high sends the PRBS-7, which advances only while MODE is high |
-| LOP, LON | input | 4 GHz differential LO, 0 dBm into 50 ohm on each side, AC-coupled. Biased inside through 1.1 kohm at the LO buffers' trip point (about VDD/2) |
-| VCTRL | input | 0.3 V at every corner, from at most 1 kohm. A higher voltage lengthens the pulse |
+| LOP, LON | input | 4 GHz differential LO, AC-coupled through 2 pF on each side. Each side from a 50 ohm source with 0 dBm available (0.632 V open-circuit amplitude) through the coupling capacitor, with no termination at the pin. A 50 ohm termination at the pin halves the swing, and at slow no pulse is then sent. Biased inside through 1.1 kohm at the LO buffers' trip point (about VDD/2) |
+| VCTRL | input | 0.3 V at every corner, from at most 1 kohm. A higher voltage shortens the pulse |
 | OUTP, OUTN | output | Differential output, each to a 1.5 nH tank inductor at VDD, AC-coupled to the 100 ohm port |
 
-A '1' connects LOP to OUT1 and LON to OUT2. Bit k is launched on clock rise k and its pulse follows in the same period.
+A '1' connects LOP to OUT1 and LON to OUT2. Bit k is launched on clock rise k. Its pulse starts in the same period and can end after rise k+1.
 
 ## Operating conditions
 
@@ -50,7 +50,8 @@ A '1' connects LOP to OUT1 and LON to OUT2. Bit k is launched on clock rise k an
 | Temperature | -20 | 27 | 85 | C |
 | Clock frequency | | 400 | 500 | MHz |
 | LO frequency | | 4 | | GHz |
-| LO power, each side into 50 ohm | | 0 | | dBm |
+| LO power available from a 50 ohm source, each side, pin not terminated | | 0 | | dBm |
+| LO coupling capacitor, each side | | 2 | | pF |
 | VCTRL | | 0.3 | | V |
 | Tank inductors, each side | | 1.5 (Q 10 at 4 GHz) | | nH |
 
@@ -90,6 +91,8 @@ The View column says what was simulated:
 | Routing and DRC violations of the routed logic | 0 | 0 | | | flow |
 
 The power limit is set at typ. The logic bench, reset test and flow have no process corner; the logic bench's model is built at typ, and the flow times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session. The LO buffers' bias loop is the self-biased replica in qp_ps, whose output VM biases the LO pins and through them the DC-coupled buffers.
+
+Start-up: a larger LO coupling capacitor slows the start. With 10 pF the slow corner misses the 200 ns start-up limit.
 
 ### Stretch rows
 

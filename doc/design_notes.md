@@ -37,7 +37,7 @@ The second cut's envelope sat at 1.22 ns, near the 1.1 ns floor, and its delta l
 
 In the third cut I0 is VCTRL times the sum of two conductances: R1 (60 kohm, now 62.5 kohm; Integration of the drawn core, item 7) and CSC (42 fF, now 40.4 fF, of cap_cmim switched at the 400 MHz clock between NS and ground on two non-overlapping phases). Each carries half of I0. In every corner that the project runs, the rppd and cap_cmim corners move together, so R1 loses about 9% where CSC gains 10%, and I0 holds within 1% over the passive corners (10.76, 10.84 and 10.81 uA at tt, 27 C and 1.2 V with typical, bcs and wcs passives, from a scratch run of qp_pg alone). Nothing is subtracted. The slow branch is one ramp: A switches a starver (MNC3, on its own 2 um long diode VBS) that discharges S3 from VDD at a constant current, and the NAND of A and S3 makes the NOR pulse. The starver sits between S3 and its switch, so S3 starts from VDD without charge sharing and ramps linearly. The front delay is two ramps starved on both edges, each squared by an inverter. The output source is enabled by one gate, NBB = not(A S3 + E1), where E1 is a short starved ramp that holds the source on about 0.15 ns past the NOR pulse. A second ramp, K1, delays the current-limited sink after the source turns off, and the clamp follows the sink.
 
-VCTRL stays at 0.3 V. A higher VCTRL still lengthens the pulse. VCTRL now takes only MD's quarter of I0 (about 3 uA at typ with the clock running, 1.4 uA without it), against about 14 uA before. With the clock stopped, CSC carries nothing and I0 falls to the R1 half, so delta and the width depend on a running clock. At 500 MHz CSC carries 25% more and the envelope narrows to 1.24 ns at typ.
+VCTRL stays at 0.3 V. A higher VCTRL shortens the pulse, since I0 grows with it and the slow branch's ramp ends sooner. VCTRL now takes only MD's quarter of I0 (about 3 uA at typ with the clock running, 1.4 uA without it), against about 14 uA before. With the clock stopped, CSC carries nothing and I0 falls to the R1 half, so delta and the width depend on a running clock. At 500 MHz CSC carries 25% more and the envelope narrows to 1.24 ns at typ.
 
 Figures of the third cut (signoff sim on the netlisted schematic):
 
